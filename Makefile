@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------
+# Makefile    builds, simulates and signs off the sensor
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/loctherm.toml
+RTL     := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all rtl curve check-curve convert pair-dem signoff test clean
+
+all: rtl
+
+# ======================================================================
+# Logic for d_cosim
+# ======================================================================
+
+rtl: build/rtl/loctherm_logic.vvp
+
+build/rtl/loctherm_logic.vvp: rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.svh
+	mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o $@ rtl/loctherm_cosim.sv $(RTL)
+
+# ======================================================================
+# Solver curve from the pair
+# ======================================================================
+
+curve:
+	tclsh scripts/curve.tcl
+
+check-curve:
+	mkdir -p build/records
+	tclsh scripts/curve.tcl --check | tee build/records/check-curve.txt
+
+# ======================================================================
+# Benches
+# ======================================================================
+
+convert: rtl
+	signoff sim $(CONFIG) conversion --corner tt
+
+pair-dem:
+	mkdir -p build/records
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) pair_dem --corner $$corner --at temp=-40,125 || exit 1; \
+	done | tee build/records/pair-dem.txt
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# ======================================================================
+# Tests of the project's own measurements
+# ======================================================================
+
+test: rtl
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------
+# test_logic.tcl    detector decode in Icarus
+# ----------------------------------------------------------------------
+
+harness::test detector_decode {
+    set work [file join $::root build tests]
+    file mkdir $work
+    set image [file join $work detector_tb.vvp]
+    exec iverilog -g2012 -I[file join $::root rtl] -o $image \
+        [file join $::root tests cases detector_tb.sv] [file join $::root rtl loctherm_detector.sv] 2>@1
+    set output [exec vvp -n $image]
+    if {![regexp {(\d+) checks, (\d+) errors} $output -> checks errors]} {
+        error "no summary line from the detector bench"
+    }
+    harness::expect {$checks >= 240 && $errors == 0} "$errors errors in $checks checks"
+}
