@@ -4,10 +4,13 @@
 
 `timescale 1ns/1ps
 
-// d_cosim maps the listed nodes onto one input and one output vector, leftmost bit first.
+// d_cosim maps the listed nodes onto the ports in their order, leftmost bit
+// first. Icarus under d_cosim stalls on a port wider than 32 bits, so the
+// outputs take two ports.
 module loctherm_cosim (
   input  logic [0:21] inputs,    // clk_ref rst_n en start sample[0:17]
-  output logic [0:42] outputs    // sel[0:8] hold chop s_lo s_hi s_pair temp[0:12] done error count[0:13]
+  output logic [0:28] outputs,   // sel[0:8] hold chop s_lo s_hi s_pair temp[0:12] done error
+  output logic [0:13] counts     // count[0:13]
 );
 
   logic [17:0] sample;
@@ -45,6 +48,6 @@ module loctherm_cosim (
   for (genvar k = 0; k < 13; k++) assign outputs[14 + k] = temp[k];
   assign outputs[27] = done;
   assign outputs[28] = error;
-  for (genvar k = 0; k < 14; k++) assign outputs[29 + k] = count[k];
+  for (genvar k = 0; k < 14; k++) assign counts[k] = count[k];
 
 endmodule

@@ -50,25 +50,15 @@ module loctherm_solver (
   logic [15:0] rem_a, rem_b;
   logic        bit_a, bit_b;
 
-  always_comb begin
-    logic [16:0] shifted;
-    shifted = {remainder, 1'b0};
-    if (shifted >= {1'b0, divisor}) begin
-      rem_a = 16'(shifted - {1'b0, divisor});
-      bit_a = 1'b1;
-    end else begin
-      rem_a = shifted[15:0];
-      bit_a = 1'b0;
-    end
-    shifted = {rem_a, 1'b0};
-    if (shifted >= {1'b0, divisor}) begin
-      rem_b = 16'(shifted - {1'b0, divisor});
-      bit_b = 1'b1;
-    end else begin
-      rem_b = shifted[15:0];
-      bit_b = 1'b0;
-    end
-  end
+  // Each step shifts the remainder left and subtracts the divisor where it fits.
+  logic [16:0] shifted_a, shifted_b;
+
+  assign shifted_a = {remainder, 1'b0};
+  assign bit_a     = shifted_a >= {1'b0, divisor};
+  assign rem_a     = bit_a ? 16'(shifted_a - {1'b0, divisor}) : shifted_a[15:0];
+  assign shifted_b = {rem_a, 1'b0};
+  assign bit_b     = shifted_b >= {1'b0, divisor};
+  assign rem_b     = bit_b ? 16'(shifted_b - {1'b0, divisor}) : shifted_b[15:0];
 
   // ====================================================================
   // Curve, temperature = K0 + K1 r + K2 r^2 in 1/4096 C

@@ -1,0 +1,107 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their cover
+.. ----------------------------------------------------------------------
+
+=============================
+Loctherm design review
+=============================
+
+1 Findings
+==========
+
+The plan was checked by reading and hand calculation against the requirements, with concrete cases worked
+through each block at its worst corner, and fixed before design work started. The table below keeps each
+finding, its failing case, the fix taken into the design and the test or run that covers it, with the result
+of the latest run. A result reads "not yet run" where the covering part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, result
+   * - R1
+     - ff_hot, ΔVbe count: DEM and chop moves pump charge between the pair's nodes, ΔVbe reads
+       0.3 to 1.1 mV low (-1.6 to -5.5 C).
+     - high
+     - Eight unit moves per count, each break-before-make with the sense path held one half-cycle
+       either side of the move; cascoded mirror chopped once at mid-count.
+     - ``make pair-dem`` (benches/pair_dem.sp), DEM average against the DC ΔVbe within 0.05 mV:
+       @R1@
+   * - R2
+     - Every corner: two high-impedance forcing loops leave an undamped common-mode pole pair near 24 MHz.
+     - high
+     - About 2 pF of cmim on the bottom node, bottom loop near 1 MHz, top loop near 10 MHz.
+     - Stability bench (row phase_margin), each loop broken with the other closed, plus a common-mode
+       step, 27 points: @R2@
+   * - R3
+     - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
+     - high
+     - One Gray counter on ph0 and a copy register loaded on ph5.
+     - Detector bench (row detector_count) with an en off and on cycle before the windows: @R3@.
+       tests/cases/detector_tb.sv, every end position and 200 random start states: @R3T@
+   * - R4
+     - ss_cold at the top of the range: a ripple counter settles in 1.4 ns against 1.0 ns allowed.
+     - high
+     - Synchronous Gray counter, all bits on ph0.
+     - Detector bench at the high end of the ring's range at every corner: @R4@
+   * - R5
+     - start while en rises, or en dropped with start held: zero counts reach the divider, r = 0/0.
+     - medium
+     - start gated by en inside the logic, legal phase words only, count checks before the divider,
+       error output with the last temp kept.
+     - Logic bench with a stopped ring and a bad count, reset test: not yet run (the logic bench is
+       pending).
+   * - R6
+     - Typed curve constants 0.2 to 0.6 mV off the designed pair read 1 to 3 C off at 125 C.
+     - high
+     - scripts/curve.tcl derives the constants from DC runs of the designed pair and writes
+       rtl/loctherm_curve.svh, marked as generated.
+     - ``make check-curve``, constants against a fresh sweep within 0.02 mV: @R6@
+   * - R7
+     - ff_hot, mismatch: the second-order DEM term is random, 2.5 C at 3 sigma with 10% units.
+     - medium
+     - Units of four separate npn13G2 instances (5% each); the model takes each sample's areas.
+     - benches/pair_dem.sp prints ΔVbe of all nine static configurations: @R7@. Model rows: not yet run
+       (the model is pending).
+   * - R8
+     - CI overruns 30 minutes with 13 whole-macro conversions of 20 us.
+     - medium
+     - Whole-macro benches start from the operating point with en high and start at 0.5 us; two
+       conversions share one supply run.
+     - CPU time per simulated microsecond and the CI time are recorded in the README: @R8@
+   * - R9
+     - Count quantization up to 0.45 C with 880 steps between the references.
+     - low
+     - Booked as a random term of 0.34 C; N2 - N1 of at least 880 at the slowest corner.
+     - Conversion bench prints span_steps at every corner: @R9@
+   * - R10
+     - ff_hot: a 12-bit code wraps at 127.94 C, so 128 C reads -127 C.
+     - medium
+     - temp[12:0] at 1/16 C, never clipped.
+     - Logic bench cases at +130 and -45 C: not yet run (the logic bench is pending).
+   * - S1
+     - 125 C with 5% units: the V-to-I lag (159 ns) enters the ΔVbe count settled on the first unit and leaves
+       it on the last, 0.20 mV or 1.0 C (1 sigma) that no budget term holds.
+     - high
+     - The last four units of the count run again in the second chop state at the end of the ΔVbe settling
+       time, so the V-to-I enters the count in the state it leaves it (rtl/loctherm_dem.sv).
+     - benches/pair_dem.sp drives the same sequence: @S1@. The lag in the model: not yet run (the model is
+       pending).
+   * - S2
+     - en rises on a supply settled for a long time: a start-up circuit that fires only on the supply ramp
+       leaves the bias at zero current.
+     - high
+     - The start-up circuit senses the bias current itself, so it acts whenever en is high and the core is
+       off.
+     - Startup bench, second run with en rising on a settled supply, own row startup_en_time at every corner
+       and temperature: @S2@
+   * - S3
+     - A window whose first or last sample falls at p = 8 or 9 reads ten steps off, because the copy equals
+       the counter from ph5 on.
+     - high
+     - Copy plus one for p from 0 to 2, counter for 3 to 7, copy unchanged for 8 and 9.
+     - tests/cases/detector_tb.sv, windows ending at every p: @S3@. Detector bench: @R3@
