@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------
 
 CONFIG  := signoff/loctherm.toml
+RECORDS := benches/records.toml
 RTL     := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl curve check-curve convert pair-dem signoff test clean
+.PHONY: all rtl curve check-curve convert pair-dem core-check signoff test clean
 
 all: rtl
 
@@ -36,13 +37,17 @@ check-curve:
 # ======================================================================
 
 convert: rtl
-	signoff sim $(CONFIG) conversion --corner tt
+	signoff sim $(RECORDS) conversion --corner tt
 
 pair-dem:
 	mkdir -p build/records
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) pair_dem --corner $$corner --at temp=-40,125 || exit 1; \
+	  signoff sim $(RECORDS) pair_dem --corner $$corner --at temp=-40,125 || exit 1; \
 	done | tee build/records/pair-dem.txt
+
+core-check:
+	mkdir -p build/records
+	signoff sim $(RECORDS) core_check --corner tt,ss_cold,ff_hot | tee build/records/core-check.txt
 
 signoff: rtl
 	signoff run $(CONFIG)

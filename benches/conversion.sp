@@ -17,7 +17,7 @@ set num_threads=1
 save done error tdie temp0 temp1 temp2 temp3 temp4 temp5 temp6 temp7 temp8 temp9 temp10 temp11
 + temp12 count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
 + count12 count13
-tran 0.5n 11u
+tran 0.5n 11u 0 0.1n
 set conversion = 1
 source $ROOT/benches/readout.ctl
 meas tran die_c find v(tdie) at=$&t_result

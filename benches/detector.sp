@@ -65,7 +65,7 @@ cw_clk clk_ref 0 30f                                 $ wire estimate, clock to l
 set num_threads=1
 save ph0 clk_ref s_hi s_pair count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13
-tran 0.5n 7.3u
+tran 0.5n 7.3u 0 0.2n
 let threshold = vdd_logic / 2
 let cycle_ref = 62.5e-9
 

@@ -65,7 +65,30 @@ and the fix that was taken. They are grouped by block.
      - Icarus's library runs one simulation a process.
      - One instance, with the two output ports above.
 
-1.3 Benches
+1.3 Input switch and samplers
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - No operating point of the whole macro at ss_cold, and a stop at 131 ns at ff_hot with the pair's
+       first unit in trouble.
+     - Before the logic's first clock edge every mode select is low, so the input switch left both V-to-I
+       inputs floating. At ff_hot they started near 1.09 V and the bottom node was still sliding when the
+       first unit moved.
+     - The low reference is also the idle mode, taken while no select is high, through one AOI gate in the
+       switch's driver.
+   * - The samplers and counter redrawn as true single-phase-clock flip-flops had no operating point at
+       ss_cold.
+     - With the clocks still at t = 0, one dynamic node in each flip-flop has no DC path, and the leakage at
+       -40 C is too small for the solver.
+     - rshunt of 1 TOhm in the simulator options, about 1 pA a node.
+
+1.4 Benches
 -----------
 
 .. list-table::
@@ -87,6 +110,17 @@ and the fix that was taken. They are grouped by block.
    * - Macro benches could not read their control scripts.
      - Each run works in its own folder, where a relative path does not reach benches/.
      - Scripts are sourced through $ROOT.
-   * - The whole macro simulated at about 5 CPU-minutes per microsecond.
-     - A time step bounded at 0.1 ns held every run at 10 points a nanosecond.
-     - A bound of 0.5 ns, with the step set by the truncation error.
+   * - Runs of the ring with an unbounded time step stopped with "timestep too small" at ictl.
+     - With steps of 0.5 ns the integration ran ahead of the ring's edges and collapsed.
+     - The macro benches bound the step at 0.1 ns and the detector bench at 0.2 ns.
+   * - The whole macro spent as long factoring its matrix as evaluating its devices.
+     - The default sparse solver's ordering gave 30,000 fill-ins against 17,000 entries.
+     - KLU, with 3,600 fill-ins and a tenth of the factor time.
+   * - The linearity bench read 1.5 to 1.9 C where a fine run reads 0.9 C.
+     - The default reltol moves the ring frequency by up to 1%, differently at each input.
+     - The linearity bench sets reltol to 1e-4.
+   * - A whole-macro conversion needs about 4 CPU-hours, against 5 CPU-minutes in the plan's budget.
+     - The ring, its ten phases, the samplers' input stages and the counter switch about every 0.1 ns, so
+       every run takes 20 to 30 time points a nanosecond, each evaluating about 1,000 PSP transistors.
+     - None yet. The conversion, supply, current and detector rows stand in signoff/pending until the
+       simulation cost comes down by a factor of about 30.

@@ -30,19 +30,19 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - Eight unit moves per count, each break-before-make with the sense path held one half-cycle
        either side of the move; cascoded mirror chopped once at mid-count.
      - ``make pair-dem`` (benches/pair_dem.sp), DEM average against the DC ΔVbe within 0.05 mV:
-       @R1@
+       -0.016 to +0.007 mV at every corner, -40 and 125 C (``make pair-dem``, 2026-12-20)
    * - R2
      - Every corner: two high-impedance forcing loops leave an undamped common-mode pole pair near 24 MHz.
      - high
      - About 2 pF of cmim on the bottom node, bottom loop near 1 MHz, top loop near 10 MHz.
      - Stability bench (row phase_margin), each loop broken with the other closed, plus a common-mode
-       step, 27 points: @R2@
+       step, 27 points: phase margin 63.7 to 67.8 degrees at every corner and temperature, common-mode step settled to 0.1% in 0.78 to 1.27 us (``signoff sim`` of the stability bench, 2026-12-20)
    * - R3
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
      - One Gray counter on ph0 and a copy register loaded on ph5.
      - Detector bench (row detector_count) with an en off and on cycle before the windows: @R3@.
-       tests/cases/detector_tb.sv, every end position and 200 random start states: @R3T@
+       tests/cases/detector_tb.sv, every end position and 200 random start states: 246 checks, 0 errors (``make test``)
    * - R4
      - ss_cold at the top of the range: a ripple counter settles in 1.4 ns against 1.0 ns allowed.
      - high
@@ -60,24 +60,24 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - high
      - scripts/curve.tcl derives the constants from DC runs of the designed pair and writes
        rtl/loctherm_curve.svh, marked as generated.
-     - ``make check-curve``, constants against a fresh sweep within 0.02 mV: @R6@
+     - ``make check-curve``, constants against a fresh sweep within 0.02 mV: 0.011 mV, pass (``make check-curve``, 2026-12-20)
    * - R7
      - ff_hot, mismatch: the second-order DEM term is random, 2.5 C at 3 sigma with 10% units.
      - medium
      - Units of four separate npn13G2 instances (5% each); the model takes each sample's areas.
-     - benches/pair_dem.sp prints ΔVbe of all nine static configurations: @R7@. Model rows: not yet run
+     - benches/pair_dem.sp prints ΔVbe of all nine static configurations: the nine configurations agree within 0.001 mV without mismatch (``make pair-dem``); with mismatch: not yet run. Model rows: not yet run
        (the model is pending).
    * - R8
      - CI overruns 30 minutes with 13 whole-macro conversions of 20 us.
      - medium
      - Whole-macro benches start from the operating point with en high and start at 0.5 us; two
        conversions share one supply run.
-     - CPU time per simulated microsecond and the CI time are recorded in the README: @R8@
+     - CPU time per simulated microsecond and the CI time are recorded in the README: about 22 CPU-minutes per microsecond for the whole macro and 9 for the detector, so a conversion needs about 4 CPU-hours. The finding stands: the macro and detector benches time out in CI and their rows are pending
    * - R9
      - Count quantization up to 0.45 C with 880 steps between the references.
      - low
      - Booked as a random term of 0.34 C; N2 - N1 of at least 880 at the slowest corner.
-     - Conversion bench prints span_steps at every corner: @R9@
+     - Conversion bench prints span_steps at every corner: not yet run to the end (a conversion needs about 4 CPU-hours)
    * - R10
      - ff_hot: a 12-bit code wraps at 127.94 C, so 128 C reads -127 C.
      - medium
@@ -87,9 +87,9 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - 125 C with 5% units: the V-to-I lag (159 ns) enters the ΔVbe count settled on the first unit and leaves
        it on the last, 0.20 mV or 1.0 C (1 sigma) that no budget term holds.
      - high
-     - The last four units of the count run again in the second chop state at the end of the ΔVbe settling
-       time, so the V-to-I enters the count in the state it leaves it (rtl/loctherm_dem.sv).
-     - benches/pair_dem.sp drives the same sequence: @S1@. The lag in the model: not yet run (the model is
+     - The units that close the count (4 to 8) run again in the second chop state at the end of the ΔVbe
+       settling time, so the V-to-I enters the count in the state it leaves it (rtl/loctherm_dem.sv).
+     - benches/pair_dem.sp drives the same sequence: -0.016 to +0.007 mV with the sequence of the logic (``make pair-dem``). The lag in the model: not yet run (the model is
        pending).
    * - S2
      - en rises on a supply settled for a long time: a start-up circuit that fires only on the supply ramp
@@ -98,10 +98,11 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - The start-up circuit senses the bias current itself, so it acts whenever en is high and the core is
        off.
      - Startup bench, second run with en rising on a settled supply, own row startup_en_time at every corner
-       and temperature: @S2@
+       and temperature: 0.31 to 0.41 us, limit 10 us (``signoff sim`` of the startup bench, 2026-12-20)
    * - S3
      - A window whose first or last sample falls at p = 8 or 9 reads ten steps off, because the copy equals
        the counter from ph5 on.
      - high
      - Copy plus one for p from 0 to 2, counter for 3 to 7, copy unchanged for 8 and 9.
-     - tests/cases/detector_tb.sv, windows ending at every p: @S3@. Detector bench: @R3@
+     - tests/cases/detector_tb.sv, windows ending at every p: 246 checks, 0 errors, where the rule of the
+       plan gives 73 errors (``make test``). Detector bench: @R3@

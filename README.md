@@ -31,14 +31,33 @@ counts before it maps the pair's count to temperature.
 
 The table below gives each row of the specification that has a transistor bench, with the latest figure and
 the run that made it. All figures are from the schematic netlists of cells/ with the kit's models; nothing is
-drawn yet.
+drawn yet, so the detector row, which the specification holds on extracted transistors, is on the schematic.
+Runs named by a command were made on 2026-12-20 with the configuration of this commit.
 
-@RESULTS@
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| conversion_typical | ±4.5 C at tt | not simulated to the end (section 4) | none |
+| conversion | ±4.5 C at each corner | not simulated to the end (section 4) | none |
+| detector_count | ±1 step | @DETECTOR@ | @DETECTOR_RUN@ |
+| supply_change | ±1.0 C at 27 C | not simulated to the end (section 4) | none |
+| supply_current | 200 uA at tt | not simulated to the end (section 4) | none |
+| startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml stability startup --corner tt,ss_cold,ff_hot --samples 0` |
+| startup_en_time (own row) | 10 us | 0.31 to 0.41 us, 9 points | the same run |
+| phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | the same run |
+| ring_linearity | 0.5 C | @LIN@ at tt, missed | `signoff sim signoff/loctherm.toml linearity --corner tt --samples 0` |
+
+Two design checks without a row of their own are make targets.
+
+| Check | Limit | Figure | Run |
+|---|---|---|---|
+| DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.007 mV, 3 corners | `make pair-dem` |
+| Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
+| Logic against an ideal ring, whole conversions | no error | 9 checks, 0 errors | `make test` |
 
 ## 2 Getting started
 
 The kit is found through PDK_ROOT (ihp-sg13g2 under it). One conversion of the whole macro at the typical
-corner, and the project's own tests:
+corner, which takes about 4 CPU-hours, and the project's own tests:
 
 ```
 make convert
@@ -54,7 +73,20 @@ signoff/pending with its reason.
 
 ## 4 Simulation time
 
-@SIMTIME@
+Every block is simulated as transistors with the kit's PSP and VBIC models, and the logic runs in Icarus
+through d_cosim. The table below gives the cost of the benches on this machine, one thread a run.
+
+| Bench | Simulated | CPU time | Run |
+|---|---|---|---|
+| conversion (whole macro) | 11 us | about 22 CPU-minutes per microsecond | first 0.47 us of benches/conversion.sp at tt |
+| detector | 7.3 us | @DETCPU@ | benches/detector.sp at tt |
+| linearity | 5 x 0.4 us | 13.5 CPU-minutes | the linearity run of section 1 |
+| startup, stability | 9 points each | under 30 CPU-seconds | the runs of section 1 |
+
+A conversion thus needs about 4 CPU-hours and a detector run about 70 CPU-minutes, against the 120 minutes
+of a whole CI run. The conversion, supply, current and detector benches are therefore given 5 minutes in
+signoff/loctherm.toml, time out in CI and stand in signoff/pending. `make convert` and the other long runs
+use benches/records.toml, which stretches every time-out. The whole CI run took @CITIME@.
 
 ## 5 Layout of the repository
 
