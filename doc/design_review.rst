@@ -105,4 +105,5 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - high
      - Copy plus one for p from 0 to 2, counter for 3 to 7, copy unchanged for 8 and 9.
      - tests/cases/detector_tb.sv, windows ending at every p: 246 checks, 0 errors, where the rule of the
-       plan gives 73 errors (``make test``). Detector bench: @R3@
+       plan gives 73 errors (``make test``, and the own row detector_decode with a planted fault). Detector
+       bench: @R3@

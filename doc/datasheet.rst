@@ -1,0 +1,125 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst    Loctherm temperature sensor macro datasheet
+.. ----------------------------------------------------------------------
+
+=====================================
+Loctherm temperature sensor datasheet
+=====================================
+
+1 Description
+=============
+
+Loctherm is a temperature sensor macro for IHP SG13G2 on one 1.2 V supply. It returns the die temperature as
+a 13-bit two's complement code at 1/16 C per step. Every conversion counts two references and then the ΔVbe
+of a 1:8 npn13G2 pair through the same V-to-I converter and ring oscillator, so gain and offset are solved
+at the present temperature and no trim is needed. A conversion takes 160 cycles of the 16 MHz reference.
+
+2 Pins
+======
+
+The macro has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - clk_ref
+     - in
+     - 16 MHz reference clock
+   * - rst_n
+     - in
+     - Asynchronous reset of the logic, active low
+   * - en
+     - in
+     - Powers the bias, pair, V-to-I converter and ring
+   * - start
+     - in
+     - Starts a conversion while en is high; held high, conversions follow back to back
+   * - ref_lo, ref_hi, ref_cm
+     - analog in
+     - References, ref_lo = ref_cm + 40.0 mV, ref_hi = ref_cm + 72.0 mV, ref_cm = 0.60 V
+   * - temp[12:0]
+     - out
+     - Temperature, two's complement, 1/16 C per step, never clipped
+   * - done
+     - out
+     - High for one clk_ref cycle when a conversion ends
+   * - error
+     - out
+     - Set with done when the counts fail their checks; temp then keeps its last value
+   * - count[13:0]
+     - out
+     - Raw detector count of the last window
+
+3 Operation
+===========
+
+The host raises en and waits at least 10 us for the bias before it asserts start. The logic synchronises en
+and start to clk_ref and begins a conversion two to three cycles later. The sequence below then runs, in cycles of
+clk_ref from the start of the conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cycles
+     - Input of the V-to-I
+     - Action
+   * - 0 to 47
+     - ref_lo
+     - 16 cycles of settling, then 32 counted (N1)
+   * - 48 to 95
+     - ref_hi
+     - 16 cycles of settling, then 32 counted (N2)
+   * - 96 to 143
+     - pair
+     - 16 cycles of settling with the closing units of the DEM sequence, then 32 counted with DEM (N3)
+   * - 144 to 159
+     - pair
+     - Count checks, ratio and curve; done in the last cycle
+
+The solver rejects a conversion when N1 is below 256, when N2 - N1 is below 440 or when N3 - N1 lies outside
+-0.2 to 1.3 times N2 - N1. Otherwise temperature follows from r = (N3 - N1) / (N2 - N1) through a quadratic
+curve whose constants come from DC runs of the pair at the nominal model. While no conversion runs, the
+V-to-I converter sees ref_lo.
+
+4 Characteristics
+=================
+
+The limits below are those of the specification. The figures are the latest runs on the schematic netlists,
+as the README gives them with the runs that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 42
+
+   * - Parameter
+     - Limit
+     - Figure
+   * - Temperature error, -40 to 125 C, 1.08 to 1.32 V, no trim
+     - ±4.5 C
+     - not yet simulated to the end of a conversion
+   * - Code change from 1.08 to 1.32 V at 27 C
+     - ±1.0 C
+     - not yet simulated to the end of a conversion
+   * - Supply current while converting, tt
+     - 200 uA
+     - not yet simulated to the end of a conversion
+   * - Bias start-up after a supply ramp
+     - 10 us
+     - 0.97 to 1.14 us
+   * - Bias start-up after en on a settled supply
+     - 10 us
+     - 0.31 to 0.41 us
+   * - Phase margin of the V-to-I loops
+     - 55 deg
+     - 63.7 to 67.8 deg
+   * - Linearity of V-to-I and ring between the references
+     - 0.5 C
+     - 0.88 C at tt, missed

@@ -44,9 +44,10 @@ Runs named by a command were made on 2026-12-20 with the configuration of this c
 | startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml stability startup --corner tt,ss_cold,ff_hot --samples 0` |
 | startup_en_time (own row) | 10 us | 0.31 to 0.41 us, 9 points | the same run |
 | phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | the same run |
+| detector_decode (own row) | 0 errors | 0 errors in 246 windows | `signoff sim signoff/loctherm.toml decode --corner tt --samples 0` |
 | ring_linearity | 0.5 C | @LIN@ at tt, missed | `signoff sim signoff/loctherm.toml linearity --corner tt --samples 0` |
 
-Two design checks without a row of their own are make targets.
+Three design checks without a row of their own are make targets.
 
 | Check | Limit | Figure | Run |
 |---|---|---|---|
@@ -98,4 +99,4 @@ use benches/records.toml, which stretches every time-out. The whole CI run took 
 | scripts/ | Tcl scripts, the curve fit among them |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the project's own measurements and logic |
-| doc/ | Design review and design notes |
+| doc/ | Datasheet, design review and design notes |
