@@ -122,4 +122,4 @@ as the README gives them with the runs that made them.
      - 63.7 to 67.8 deg
    * - Linearity of V-to-I and ring between the references
      - 0.5 C
-     - 0.88 C at tt, missed
+     - 0.88 C at tt to 1.92 C at ff_hot, missed

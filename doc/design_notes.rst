@@ -119,6 +119,10 @@ and the fix that was taken. They are grouped by block.
    * - The linearity bench read 1.5 to 1.9 C where a fine run reads 0.9 C.
      - The default reltol moves the ring frequency by up to 1%, differently at each input.
      - The linearity bench sets reltol to 1e-4.
+   * - The supply bench has no operating point at 1.08 V at tt: gmin stepping, source stepping and the
+       transient operating point all fail, while the conversion bench at 1.2 V and at ss_cold converges.
+     - Not found yet.
+     - None yet. The row stands in signoff/pending.
    * - A whole-macro conversion needs about 4 CPU-hours, against 5 CPU-minutes in the plan's budget.
      - The ring, its ten phases, the samplers' input stages and the counter switch about every 0.1 ns, so
        every run takes 20 to 30 time points a nanosecond, each evaluating about 1,000 PSP transistors.

@@ -38,14 +38,14 @@ Runs named by a command were made on 2026-12-20 with the configuration of this c
 |---|---|---|---|
 | conversion_typical | ±4.5 C at tt | not simulated to the end (section 4) | none |
 | conversion | ±4.5 C at each corner | not simulated to the end (section 4) | none |
-| detector_count | ±1 step | @DETECTOR@ | @DETECTOR_RUN@ |
-| supply_change | ±1.0 C at 27 C | not simulated to the end (section 4) | none |
+| detector_count | ±1 step | not simulated to the end (section 4); on the schematic | none |
+| supply_change | ±1.0 C at 27 C | no operating point at 1.08 V; not simulated to the end (section 4) | `signoff run signoff/loctherm.toml` (CI) |
 | supply_current | 200 uA at tt | not simulated to the end (section 4) | none |
 | startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml stability startup --corner tt,ss_cold,ff_hot --samples 0` |
 | startup_en_time (own row) | 10 us | 0.31 to 0.41 us, 9 points | the same run |
 | phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | the same run |
 | detector_decode (own row) | 0 errors | 0 errors in 246 windows | `signoff sim signoff/loctherm.toml decode --corner tt --samples 0` |
-| ring_linearity | 0.5 C | @LIN@ at tt, missed | `signoff sim signoff/loctherm.toml linearity --corner tt --samples 0` |
+| ring_linearity | 0.5 C | 0.88 C (tt) to 1.92 C (ff_hot), missed | `signoff run signoff/loctherm.toml` (CI) |
 
 Three design checks without a row of their own are make targets.
 
@@ -79,15 +79,16 @@ through d_cosim. The table below gives the cost of the benches on this machine, 
 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
-| conversion (whole macro) | 11 us | about 22 CPU-minutes per microsecond | first 0.47 us of benches/conversion.sp at tt |
-| detector | 7.3 us | @DETCPU@ | benches/detector.sp at tt |
+| conversion (whole macro) | 11 us | about 22 CPU-minutes per microsecond | first 2.7 us of benches/conversion.sp at tt |
+| detector | 7.3 us | about 9 CPU-minutes per microsecond at the low end of the ring's range, about 22 at the high end | first 4.9 us of benches/detector.sp at tt |
 | linearity | 5 x 0.4 us | 13.5 CPU-minutes | the linearity run of section 1 |
 | startup, stability | 9 points each | under 30 CPU-seconds | the runs of section 1 |
 
-A conversion thus needs about 4 CPU-hours and a detector run about 70 CPU-minutes, against the 120 minutes
-of a whole CI run. The conversion, supply, current and detector benches are therefore given 5 minutes in
-signoff/loctherm.toml, time out in CI and stand in signoff/pending. `make convert` and the other long runs
-use benches/records.toml, which stretches every time-out. The whole CI run took @CITIME@.
+A conversion thus needs about 4 CPU-hours and a detector run about 1.5 CPU-hours, against the 120 minutes
+of a whole CI run. The conversion, supply, current and detector benches are therefore given 2 minutes in
+signoff/loctherm.toml (6 with signoff's patience), time out in CI and stand in signoff/pending. `make convert` and the other long runs
+use benches/records.toml, which stretches every time-out. A whole CI run on a clean clone took 33 minutes on 8 cores, with 15-minute time-outs and
+other runs sharing the machine (2026-12-20); the time-outs are now 6 minutes.
 
 ## 5 Layout of the repository
 
