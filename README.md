@@ -87,8 +87,8 @@ through d_cosim. The table below gives the cost of the benches on this machine, 
 A conversion thus needs about 4 CPU-hours and a detector run about 1.5 CPU-hours, against the 120 minutes
 of a whole CI run. The conversion, supply, current and detector benches are therefore given 2 minutes in
 signoff/loctherm.toml (6 with signoff's patience), time out in CI and stand in signoff/pending. `make convert` and the other long runs
-use benches/records.toml, which stretches every time-out. A whole CI run on a clean clone took 33 minutes on 8 cores, with 15-minute time-outs and
-other runs sharing the machine (2026-12-20); the time-outs are now 6 minutes.
+use benches/records.toml, which stretches every time-out. A whole CI run (.ci/run on a clean clone with an empty HOME, 2026-12-20) took 26 minutes on
+8 cores, with other runs sharing the machine, and ended with SIGNOFF OPEN.
 
 ## 5 Layout of the repository
 
