@@ -41,13 +41,15 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
      - One Gray counter on ph0 and a copy register loaded on ph5.
-     - Detector bench (row detector_count) with an en off and on cycle before the windows: not yet run to the end (a detector run needs about 1.5 CPU-hours and times out in CI).
+     - Detector bench (row detector_count) with an en off and on cycle before the windows: -0.63 and
+       +0.17 steps at tt without mismatch, run outside CI; in CI the runs time out (about 1.5 CPU-hours each).
        tests/cases/detector_tb.sv, every end position and 200 random start states: 246 checks, 0 errors (``make test``)
    * - R4
      - ss_cold at the top of the range: a ripple counter settles in 1.4 ns against 1.0 ns allowed.
      - high
      - Synchronous Gray counter, all bits on ph0.
-     - Detector bench at the high end of the ring's range at every corner: not yet run to the end, as for R3
+     - Detector bench at the high end of the ring's range at every corner: +0.17 steps at 175 MHz at tt,
+       outside CI; the other corners not yet run to the end
    * - R5
      - start while en rises, or en dropped with start held: zero counts reach the divider, r = 0/0.
      - medium
@@ -106,4 +108,4 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - Copy plus one for p from 0 to 2, counter for 3 to 7, copy unchanged for 8 and 9.
      - tests/cases/detector_tb.sv, windows ending at every p: 246 checks, 0 errors, where the rule of the
        plan gives 73 errors (``make test``, and the own row detector_decode with a planted fault). Detector
-       bench: not yet run to the end (a detector run needs about 1.5 CPU-hours and times out in CI)
+       bench: as for R3

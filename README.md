@@ -38,7 +38,7 @@ Runs named by a command were made on 2026-12-20 with the configuration of this c
 |---|---|---|---|
 | conversion_typical | ±4.5 C at tt | not simulated to the end (section 4) | none |
 | conversion | ±4.5 C at each corner | not simulated to the end (section 4) | none |
-| detector_count | ±1 step | not simulated to the end (section 4); on the schematic | none |
+| detector_count | ±1 step | -0.63 steps at 64 MHz, +0.17 steps at 175 MHz, tt without mismatch, on the schematic; in CI the runs time out (section 4) | benches/detector.sp at tt, run by hand outside CI (123 minutes on a shared machine) |
 | supply_change | ±1.0 C at 27 C | no operating point at 1.08 V; not simulated to the end (section 4) | `signoff run signoff/loctherm.toml` (CI) |
 | supply_current | 200 uA at tt | not simulated to the end (section 4) | none |
 | startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml stability startup --corner tt,ss_cold,ff_hot --samples 0` |
@@ -80,7 +80,7 @@ through d_cosim. The table below gives the cost of the benches on this machine, 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
 | conversion (whole macro) | 11 us | about 22 CPU-minutes per microsecond | first 2.7 us of benches/conversion.sp at tt |
-| detector | 7.3 us | about 9 CPU-minutes per microsecond at the low end of the ring's range, about 22 at the high end | first 4.9 us of benches/detector.sp at tt |
+| detector | 7.3 us | about 9 CPU-minutes per microsecond at the low end of the ring's range, about 22 at the high end | benches/detector.sp at tt |
 | linearity | 5 x 0.4 us | 13.5 CPU-minutes | the linearity run of section 1 |
 | startup, stability | 9 points each | under 30 CPU-seconds | the runs of section 1 |
 
