@@ -7,7 +7,7 @@ RECORDS := benches/records.toml
 RTL     := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl curve check-curve convert pair-dem core-check signoff test clean
+.PHONY: all rtl curve check-curve convert convergence supply pair-dem core-check signoff test clean
 
 all: rtl
 
@@ -15,11 +15,16 @@ all: rtl
 # Logic for d_cosim
 # ======================================================================
 
-rtl: build/rtl/loctherm_logic.vvp
+rtl: build/rtl/loctherm_logic.vvp build/rtl/detector_probe.vvp
 
 build/rtl/loctherm_logic.vvp: rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -Irtl -o $@ rtl/loctherm_cosim.sv $(RTL)
+
+# The detector bench reads the running window count through its own wrapper
+build/rtl/detector_probe.vvp: benches/detector_probe.sv $(RTL) rtl/loctherm_curve.svh
+	mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o $@ benches/detector_probe.sv $(RTL)
 
 # ======================================================================
 # Solver curve from the pair
@@ -38,6 +43,20 @@ check-curve:
 
 convert: rtl
 	signoff sim $(RECORDS) conversion --corner tt
+
+# The conversion at tt with the time step bound halved, against the bound of
+# every bench
+convergence: rtl
+	mkdir -p build/records
+	signoff sim $(RECORDS) conversion --corner tt > build/records/conversion-tt.txt & \
+	signoff sim $(RECORDS) conversion_fine --corner tt > build/records/conversion-fine-tt.txt & \
+	wait
+	tclsh scripts/convergence.tcl build/records/conversion-tt.txt build/records/conversion-fine-tt.txt \
+	  | tee build/records/convergence.txt
+
+supply: rtl
+	mkdir -p build/records
+	signoff sim $(RECORDS) supply --corner tt,ss_cold,ff_hot --at temp=27 | tee build/records/supply.txt
 
 pair-dem:
 	mkdir -p build/records

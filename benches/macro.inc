@@ -27,7 +27,7 @@ rhi     hi_src ref_hi 100
 
 ven    en_src    0 {logic_high}
 vreset reset_src 0 pwl(0 0 100n 0 100.2n {logic_high})
-vstart start_src 0 pwl(0 0 500n 0 500.2n {logic_high} {start_stop} {logic_high} {start_stop + 0.2n} 0)
+vstart start_src 0 pwl(0 0 200n 0 200.2n {logic_high} {start_stop} {logic_high} {start_stop + 0.2n} 0)
 ren    en_src    en      1k
 rreset reset_src rst_n   1k
 rstart start_src start   1k
