@@ -9,7 +9,7 @@
 // outputs take two ports.
 module loctherm_cosim (
   input  logic [0:21] inputs,    // clk_ref rst_n en start sample[0:17]
-  output logic [0:28] outputs,   // sel[0:8] hold chop s_lo s_hi s_pair temp[0:12] done error
+  output logic [0:29] outputs,   // sel[0:8] hold chop s_lo s_hi s_pair temp[0:12] done error ring_on
   output logic [0:13] counts     // count[0:13]
 );
 
@@ -17,7 +17,7 @@ module loctherm_cosim (
   logic [8:0]  sel;
   logic [12:0] temp;
   logic [13:0] count;
-  logic        hold, chop, s_lo, s_hi, s_pair, done, error;
+  logic        hold, chop, s_lo, s_hi, s_pair, ring_on, done, error;
 
   for (genvar k = 0; k < 18; k++) assign sample[k] = inputs[4 + k];
 
@@ -33,6 +33,7 @@ module loctherm_cosim (
     .s_lo    (s_lo),
     .s_hi    (s_hi),
     .s_pair  (s_pair),
+    .ring_on (ring_on),
     .temp    (temp),
     .done    (done),
     .error   (error),
@@ -48,6 +49,7 @@ module loctherm_cosim (
   for (genvar k = 0; k < 13; k++) assign outputs[14 + k] = temp[k];
   assign outputs[27] = done;
   assign outputs[28] = error;
+  assign outputs[29] = ring_on;
   for (genvar k = 0; k < 14; k++) assign counts[k] = count[k];
 
 endmodule

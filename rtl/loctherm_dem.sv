@@ -91,12 +91,16 @@ module loctherm_dem (
   // on either edge of clk_ref without a glitch.
   dem_state_t rise_reg, fall_reg, rise_next, fall_next;
 
+  // Reset puts unit 0 on force_a, as state_at does for base 0 while idle, so no pair node
+  // floats while rst_n is low with en high.
+  localparam dem_state_t RESET_STATE = {9'b0_0000_0001, 1'b0, 1'b0};   // sel, hold, chop
+
   // The rising edge opens the even half-cycle of the cycle that it starts.
   assign rise_next = state_at(active_next, base_next, 2 * int'(cycle_next) - 2 * COUNT_START) ^ fall_reg;
   assign fall_next = state_at(active, base, 2 * int'(cycle) + 1 - 2 * COUNT_START) ^ rise_reg;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rise_reg <= '0;
+    if (!rst_n) rise_reg <= RESET_STATE;
     else        rise_reg <= rise_next;
 
   always_ff @(negedge clk or negedge rst_n)

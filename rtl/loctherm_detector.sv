@@ -43,29 +43,24 @@ module loctherm_detector (
     return n;
   endfunction
 
-  // An exact match wins; otherwise one bubble (a single bit off an ideal word) is accepted.
+  // An exact match wins. Otherwise one bubble (a single bit off an ideal word) is accepted. A
+  // word one bit off two neighbouring positions resolves to the earlier one, which at the wrap
+  // is 9, so the pick is the match whose predecessor does not match.
   logic [3:0] position;
   logic       legal;
 
   always_comb begin
-    logic found_exact, found_bubble;
-    logic [3:0] exact_p, bubble_p;
-    found_exact  = 1'b0;
-    found_bubble = 1'b0;
-    exact_p      = '0;
-    bubble_p     = '0;
-    for (int p = 9; p >= 0; p--) begin
-      if (ones(word[9:0] ^ ideal_word(p)) == 0) begin
-        found_exact = 1'b1;
-        exact_p     = 4'(p);
-      end
-      if (ones(word[9:0] ^ ideal_word(p)) == 1) begin
-        found_bubble = 1'b1;
-        bubble_p     = 4'(p);
-      end
+    logic [9:0] exact, near;
+    for (int p = 0; p < 10; p++) begin
+      exact[p] = ones(word[9:0] ^ ideal_word(p)) == 0;
+      near[p]  = ones(word[9:0] ^ ideal_word(p)) == 1;
     end
-    legal    = found_exact | found_bubble;
-    position = found_exact ? exact_p : bubble_p;
+    position = '0;
+    for (int p = 0; p < 10; p++)
+      if (near[p] && !near[(p + 9) % 10]) position = 4'(p);
+    for (int p = 0; p < 10; p++)
+      if (exact[p]) position = 4'(p);
+    legal = |exact || |near;
   end
 
   // ====================================================================
@@ -101,6 +96,16 @@ module loctherm_detector (
   assign advance_wide = {1'b0, phase_now} + 9'd160 - {1'b0, phase_last};
   assign advance      = (advance_wide >= 9'd160) ? 8'(advance_wide - 9'd160) : advance_wide[7:0];
 
+  // A legal ring advances 30 to 120 steps a sample. The bounds leave 20% either side, and the
+  // ceiling stays below 160 so that a ring of 16 to 18 periods a cycle, which the modulo reads
+  // as 0 to 23 steps, still falls under the floor.
+  localparam logic [7:0] ADVANCE_MIN = 8'd24;
+  localparam logic [7:0] ADVANCE_MAX = 8'd144;
+
+  logic out_of_range;
+
+  assign out_of_range = advance < ADVANCE_MIN || advance > ADVANCE_MAX;
+
   // The window flags are delayed by two cycles, one for the latch bank and one for the word register.
   logic [1:0] first_pipe, step_pipe;
 
@@ -120,7 +125,7 @@ module loctherm_detector (
         illegal <= !legal;
       end else if (step_pipe[1]) begin
         count   <= count + 14'(advance);
-        illegal <= illegal | !legal;
+        illegal <= illegal | !legal | out_of_range;
       end
     end
 

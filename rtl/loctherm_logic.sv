@@ -16,6 +16,7 @@ module loctherm_logic (
   output logic        s_lo,
   output logic        s_hi,
   output logic        s_pair,
+  output logic        ring_on,
   output logic [12:0] temp,
   output logic        done,
   output logic        error,
@@ -26,13 +27,19 @@ module loctherm_logic (
   // Step boundaries, in cycles of clk_ref from the start
   // ====================================================================
 
-  localparam int LO_START   = 0;     // 16 settling, then 32 counted
-  localparam int HI_START   = 48;
-  localparam int PAIR_START = 96;
-  localparam int SOLVE      = 144;
-  localparam int LAST       = 159;
-  localparam int SETTLE     = 16;
-  localparam int WINDOW     = 32;
+  localparam int LO_START      = 0;     // 16 settling, then 32 counted
+  localparam int HI_START      = 48;
+  localparam int PAIR_START    = 96;
+  localparam int SOLVE         = 144;
+  localparam int SETTLE        = 16;
+  localparam int WINDOW        = 32;
+  localparam int RING_LEAD     = 2;     // ring restart ahead of a window's first sample
+  localparam int CAPTURE_DELAY = 2;     // last sample to a complete window count
+  localparam int SOLVER_CYCLES = 5;     // go to finished, see loctherm_solver
+
+  // done is set on the cycle after the solver finishes
+  localparam int SOLVE_GO = SOLVE + CAPTURE_DELAY;
+  localparam int LAST     = SOLVE_GO + SOLVER_CYCLES + 1;
 
   // ====================================================================
   // Host inputs
@@ -50,8 +57,16 @@ module loctherm_logic (
       start_sync <= {start_sync[0], start};
     end
 
-  logic launch;
-  assign launch = en_sync[1] & start_sync[1];
+  // A start that was already high when en rose must fall and rise again, so a start held
+  // high never launches a conversion while the bias is still starting.
+  logic armed, launch;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)              armed <= 1'b0;
+    else if (!en_sync[1])    armed <= 1'b0;
+    else if (!start_sync[1]) armed <= 1'b1;
+
+  assign launch = en_sync[1] & start_sync[1] & armed;
 
   // ====================================================================
   // Sequencer
@@ -103,6 +118,22 @@ module loctherm_logic (
     end
 
   // ====================================================================
+  // Ring enable
+  // ====================================================================
+
+  function automatic logic ring_runs(input logic [7:0] c, input int step_start);
+    return c >= 8'(step_start + SETTLE - RING_LEAD) && c < 8'(step_start + SETTLE + WINDOW);
+  endfunction
+
+  // ring_on falls on the edge of the window's last sample. The latch bank must take that
+  // sample before the ring stops, so the stop delay of the ring has to exceed the clock
+  // tree delay of the latch bank.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) ring_on <= 1'b0;
+    else        ring_on <= busy_next && (ring_runs(cycle_next, LO_START) || ring_runs(cycle_next, HI_START)
+                                      || ring_runs(cycle_next, PAIR_START));
+
+  // ====================================================================
   // Detector windows
   // ====================================================================
 
@@ -131,17 +162,13 @@ module loctherm_logic (
     .illegal      (illegal)
   );
 
-  // A window's count is complete two cycles after its last sample.
-  localparam int CAPTURE_DELAY = 2;
-
-  logic [13:0] n1, n2, n3;
+  logic [13:0] n1, n2;
   logic        any_illegal;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       n1          <= '0;
       n2          <= '0;
-      n3          <= '0;
       any_illegal <= 1'b0;
       count       <= '0;
     end else if (busy) begin
@@ -156,7 +183,6 @@ module loctherm_logic (
         any_illegal <= any_illegal | illegal;
       end
       if (cycle == 8'(SOLVE + CAPTURE_DELAY)) begin
-        n3          <= window_count;
         count       <= window_count;
         any_illegal <= any_illegal | illegal;
       end
@@ -181,13 +207,28 @@ module loctherm_logic (
   );
 
   // ====================================================================
+  // Enable watch
+  // ====================================================================
+
+  // A fall of en, even for one cycle, may have upset the bias, so the conversion ends with error.
+  logic starting, en_lost;
+
+  assign starting = busy_next && (!busy || cycle == 8'(LAST));
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)                   en_lost <= 1'b0;
+    else if (starting)            en_lost <= 1'b0;
+    else if (busy && !en_sync[1]) en_lost <= 1'b1;
+
+  // ====================================================================
   // Solver and outputs
   // ====================================================================
 
   logic        solve_go, finished, rejected;
   logic [12:0] solved;
 
-  assign solve_go = busy && cycle == 8'(SOLVE + CAPTURE_DELAY + 1);
+  // The pair count goes to the solver straight from the detector, in the cycle it completes.
+  assign solve_go = busy && cycle == 8'(SOLVE_GO);
 
   loctherm_solver solver (
     .clk         (clk_ref),
@@ -195,32 +236,29 @@ module loctherm_logic (
     .go          (solve_go),
     .n1          (n1),
     .n2          (n2),
-    .n3          (n3),
+    .n3          (window_count),
     .finished    (finished),
     .rejected    (rejected),
     .temperature (solved)
   );
 
-  // The result is held until the last cycle, so done always comes 160 cycles after the start.
-  logic        result_bad;
-  logic [12:0] result;
+  // The solver holds rejected and temperature after it finishes, and on the accepted path it
+  // finishes in the cycle before done. A temperature is taken only in that cycle, so a solver
+  // whose latency no longer matches SOLVER_CYCLES ends every conversion with error.
+  logic conversion_bad;
+
+  assign conversion_bad = rejected | !finished | any_illegal | en_lost | !en_sync[1];
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      result     <= '0;
-      result_bad <= 1'b0;
-      temp       <= '0;
-      done       <= 1'b0;
-      error      <= 1'b0;
+      temp  <= '0;
+      done  <= 1'b0;
+      error <= 1'b0;
     end else begin
-      if (finished) begin
-        result     <= solved;
-        result_bad <= rejected | any_illegal;
-      end
       done <= busy && cycle_next == 8'(LAST);
       if (busy && cycle_next == 8'(LAST)) begin
-        error <= result_bad;
-        if (!result_bad) temp <= result;
+        error <= conversion_bad;
+        if (!conversion_bad) temp <= solved;
       end
     end
 

@@ -36,29 +36,32 @@ module loctherm_solver (
                   && (5 * 20'(offset) >= -20'(span)) && (10 * 20'(offset) <= 13 * 20'(span));
 
   // ====================================================================
-  // Ratio r = offset / span, 14 fraction bits, two bits a cycle
+  // Ratio r = offset / span, 14 fraction bits, seven bits a cycle
   // ====================================================================
+
+  // Seven chained 16-bit compare-subtracts settle well inside the 62.5 ns cycle.
+  localparam int STEP_BITS = 7;
 
   typedef enum logic [1:0] {IDLE, DIVIDE, CURVE, FINISH} state_t;
 
-  state_t             state;
-  logic        [3:0]  steps;
-  logic        [15:0] remainder, divisor;
-  logic        [14:0] quotient;
-  logic               negative;
+  state_t               state;
+  logic [1:0]           steps;
+  logic [15:0]          remainder, divisor;
+  logic [14:0]          quotient;
+  logic                 negative;
+  logic [15:0]          step_remainder;
+  logic [STEP_BITS-1:0] step_bits;
 
-  logic [15:0] rem_a, rem_b;
-  logic        bit_a, bit_b;
-
-  // Each step shifts the remainder left and subtracts the divisor where it fits.
-  logic [16:0] shifted_a, shifted_b;
-
-  assign shifted_a = {remainder, 1'b0};
-  assign bit_a     = shifted_a >= {1'b0, divisor};
-  assign rem_a     = bit_a ? 16'(shifted_a - {1'b0, divisor}) : shifted_a[15:0];
-  assign shifted_b = {rem_a, 1'b0};
-  assign bit_b     = shifted_b >= {1'b0, divisor};
-  assign rem_b     = bit_b ? 16'(shifted_b - {1'b0, divisor}) : shifted_b[15:0];
+  // Each stage shifts the remainder left and subtracts the divisor where it fits.
+  always_comb begin
+    logic [16:0] shifted;
+    step_remainder = remainder;
+    for (int k = STEP_BITS - 1; k >= 0; k--) begin
+      shifted        = {step_remainder, 1'b0};
+      step_bits[k]   = shifted >= {1'b0, divisor};
+      step_remainder = step_bits[k] ? 16'(shifted - {1'b0, divisor}) : 16'(shifted);
+    end
+  end
 
   // ====================================================================
   // Curve, temperature = K0 + K1 r + K2 r^2 in 1/4096 C
@@ -105,16 +108,16 @@ module loctherm_solver (
                 remainder <= (offset < 0 ? -offset : offset);
                 quotient  <= '0;
               end
-              steps <= 4'd7;
+              steps <= 2'd2;
               state <= DIVIDE;
             end
           end
 
         DIVIDE: begin
-          remainder <= rem_b;
-          quotient  <= quotient | (15'({bit_a, bit_b}) << (2 * (steps - 1)));
-          if (steps == 4'd1) state <= CURVE;
-          steps <= steps - 4'd1;
+          remainder <= step_remainder;
+          quotient  <= quotient | (15'(step_bits) << (STEP_BITS * (steps - 2'd1)));
+          if (steps == 2'd1) state <= CURVE;
+          steps <= steps - 2'd1;
         end
 
         CURVE: begin

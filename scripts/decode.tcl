@@ -16,7 +16,7 @@ proc decode::summary {text} {
 proc decode::run {root work} {
     file mkdir $work
     set image [file join $work detector_tb.vvp]
-    exec iverilog -g2012 -I[file join $root rtl] -o $image \
+    exec iverilog -g2012 -I[file join $root rtl] -I[file join $root tests cases] -o $image \
         [file join $root tests cases detector_tb.sv] [file join $root rtl loctherm_detector.sv] 2>@1
     return [exec vvp -n $image]
 }

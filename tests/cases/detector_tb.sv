@@ -17,26 +17,7 @@ module detector_tb;
 
   always #31.25 clk = ~clk;
 
-  // ====================================================================
-  // Ideal ring: phase in periods, counter and copy as the cells hold them
-  // ====================================================================
-
-  function automatic logic [3:0] gray(input int value);
-    return 4'(value ^ (value >> 1));
-  endfunction
-
-  // bubble: 0 none, else flips phase (p + bubble) mod 10
-  function automatic logic [17:0] ring_word(input real phase, input int bubble);
-    int p, counter, copy;
-    logic [9:0] w;
-    p = int'($floor((phase - $floor(phase)) * 10.0));
-    counter = int'($floor(phase)) % 16;
-    copy    = int'($floor(phase - 0.5)) % 16;
-    w = '0;
-    for (int k = 0; k < 5; k++) w[(p - k + 10) % 10] = 1'b1;
-    if (bubble != 0) w[(p + bubble + 10) % 10] = ~w[(p + bubble + 10) % 10];
-    return {gray(copy), gray(counter), w};
-  endfunction
+  `include "ideal_ring.svh"
 
   // ====================================================================
   // One window of 32 cycles at a given rate, start phase and end shift
