@@ -12,7 +12,7 @@ Loctherm temperature sensor datasheet
 Loctherm is a temperature sensor macro for IHP SG13G2 on one 1.2 V supply. It returns the die temperature as
 a 13-bit two's complement code at 1/16 C per step. Every conversion counts two references and then the ΔVbe
 of a 1:8 npn13G2 pair through the same V-to-I converter and ring oscillator, so gain and offset are solved
-at the present temperature and no trim is needed. A conversion takes 160 cycles of the 16 MHz reference.
+at the present temperature and no trim is needed. A conversion takes 153 cycles of the 16 MHz reference.
 
 2 Pins
 ======
@@ -61,8 +61,9 @@ The macro has the pins listed below.
 ===========
 
 The host raises en and waits at least 10 us for the bias before it asserts start. The logic synchronises en
-and start to clk_ref and begins a conversion two to three cycles later. The sequence below then runs, in cycles of
-clk_ref from the start of the conversion.
+and start to clk_ref and begins a conversion two to three cycles after start rises. After en rises, a conversion
+is launched only by a rising edge of start, so a start that is already high when en rises is ignored until it
+has fallen and risen again. The sequence below then runs, in cycles of clk_ref from the start of the conversion.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +81,27 @@ clk_ref from the start of the conversion.
    * - 96 to 143
      - pair
      - 16 cycles of settling with the closing units of the DEM sequence, then 32 counted with DEM (N3)
-   * - 144 to 159
+   * - 144 to 152
      - pair
-     - Count checks, ratio and curve; done in the last cycle
+     - Count checks, ratio and curve, with done in cycle 152
 
 The solver rejects a conversion when N1 is below 256, when N2 - N1 is below 440 or when N3 - N1 lies outside
 -0.2 to 1.3 times N2 - N1. Otherwise temperature follows from r = (N3 - N1) / (N2 - N1) through a quadratic
 curve whose constants come from DC runs of the pair at the nominal model. While no conversion runs, the
 V-to-I converter sees ref_lo.
+
+The ring oscillator runs only while it is counted. The logic raises ring_on at the clock edge two cycles
+(125 ns) before the first sample of each window, which lets the ring settle, and lowers it at the edge of the
+window's last sample. The ring therefore runs in cycles 14 to 47, 62 to 95 and 110 to 143, and is stopped in
+reset, while idle and during the solve.
+
+A conversion also ends with error set and temp kept when a window holds a phase word that is not legal, when
+the ring advances fewer than 24 or more than 144 steps between two samples (a stalled or runaway ring), or when
+en is low at any rising edge of clk_ref from the last one before cycle 0 to the one that begins cycle 150.
+
+While start stays high, conversions follow back to back, one every 153 cycles. For exactly one conversion,
+start must be high for at least one full cycle of clk_ref and low again at the rising edge that begins cycle
+151, one cycle before done is asserted, and a start still high at that edge launches the next conversion.
 
 4 Characteristics
 =================

@@ -7,7 +7,7 @@
 Loctherm is a temperature sensor macro for IHP SG13G2, for automotive and industrial chips. It takes the die
 temperature and returns a 13-bit two's complement code at 1/16 C per step, recalibrated on every conversion
 against two references, with an untrimmed error target of ±4.5 C from -40 to 125 C on a 1.08 to 1.32 V supply.
-A conversion takes 160 cycles of a 16 MHz reference clock (10 us).
+A conversion takes 153 cycles of a 16 MHz reference clock (9.56 us).
 
 A 1:8 npn13G2 pair with dynamic element matching gives ΔVbe. A V-to-I converter turns ΔVbe, and in turn two
 references, into the current of a five-stage current-starved ring near 100 MHz. A multiphase detector counts
@@ -53,7 +53,7 @@ Three design checks without a row of their own are make targets.
 |---|---|---|---|
 | DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.007 mV, 3 corners | `make pair-dem` |
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
-| Logic against an ideal ring, whole conversions | no error | 9 checks, 0 errors | `make test` |
+| Logic against an ideal ring, whole conversions | no error | 1687 checks in seven scenarios, 0 errors | `make test` |
 
 ## 2 Getting started
 
