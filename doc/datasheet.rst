@@ -97,7 +97,7 @@ reset, while idle and during the solve.
 
 A conversion also ends with error set and temp kept when a window holds a phase word that is not legal, when
 the ring advances fewer than 24 or more than 144 steps between two samples (a stalled or runaway ring), or when
-en is low at any rising edge of clk_ref from the last one before cycle 0 to the one that begins cycle 150.
+en is low at any rising edge of clk_ref of the conversion up to the one that begins cycle 150.
 
 While start stays high, conversions follow back to back, one every 153 cycles. For exactly one conversion,
 start must be high for at least one full cycle of clk_ref and low again at the rising edge that begins cycle

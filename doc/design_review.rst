@@ -56,7 +56,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - start gated by en inside the logic, legal phase words only, count checks before the divider,
        error output with the last temp kept.
      - tests/cases/sequence_tb.sv with a stopped ring, en low for one cycle in each step and start held
-       high while en rises: 12, 22 and 5 checks, 0 errors (``make test``). The signed-off logic bench is
+       high while en rises: 12, 26 and 5 checks, 0 errors (``make test``). The signed-off logic bench is
        pending.
    * - R6
      - Typed curve constants 0.2 to 0.6 mV off the designed pair read 1 to 3 C off at 125 C.

@@ -64,7 +64,7 @@ harness::test ring_on_timing {
 
 harness::test enable_drop_sets_error {
     lassign [logic_case::scenario enable_drop] checks errors
-    harness::expect {$checks >= 22 && $errors == 0} "$errors errors in $checks checks"
+    harness::expect {$checks >= 26 && $errors == 0} "$errors errors in $checks checks"
 }
 
 harness::test start_needs_fresh_edge {

@@ -153,7 +153,7 @@ module sequence_tb;
     logic sampled;
     sampled = dut.window_first | dut.window_step;
     if (have_last)
-      expect_true(last_ran == (last_sampled | sampled),
+      expect_true(last_ran === (last_sampled | sampled),
                   $sformatf("ring_on %b in the cycle before edge %0d, samples at it %b and after it %b",
                             last_ran, edges, last_sampled, sampled));
     ring_cycles  += int'(ring_on);
@@ -270,21 +270,21 @@ module sequence_tb;
 
       // en low for one cycle in each step
       2: begin   // enable_drop
-        string steps[4];
-        int rise[4], wait_cycles[4];
-        steps = '{"low reference", "high reference", "dVbe", "solve"};
-        // cycle of the drop: 20, 68, 116 and 146 (after the last ring_on rise and its 34 cycles)
-        rise        = '{1, 1, 1, 1};
-        wait_cycles = '{6, 6, 6, 36};
+        string steps[5];
+        int rises[5], wait_cycles[5];
+        steps = '{"low reference", "high reference", "dVbe", "solve", "solve at its last edge"};
+        // en is low at the edge that begins cycle 21, 69, 117, 146 or 150, the last that counts.
+        rises       = '{1, 2, 3, 3, 3};
+        wait_cycles = '{6, 6, 6, 35, 39};
         reset_and_enable;
         convert;
         expect_good("before the drops");
         kept = temp;
-        for (int k = 0; k < 4; k++) begin
+        for (int k = 0; k < 5; k++) begin
           fork
             convert;
             begin
-              after_ring_rise(k < 3 ? k + 1 : 3, wait_cycles[k]);
+              after_ring_rise(rises[k], wait_cycles[k]);
               en = 1'b0;
               @(negedge clk_ref);
               en = 1'b1;

@@ -53,7 +53,7 @@ Three design checks without a row of their own are make targets.
 |---|---|---|---|
 | DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.007 mV, 3 corners | `make pair-dem` |
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
-| Logic against an ideal ring, whole conversions | no error | 1687 checks in seven scenarios, 0 errors | `make test` |
+| Logic against an ideal ring, whole conversions | no error | 1691 checks in seven scenarios, 0 errors | `make test` |
 
 ## 2 Getting started
 
