@@ -91,9 +91,9 @@ curve whose constants come from DC runs of the pair at the nominal model. While 
 V-to-I converter sees ref_lo.
 
 The ring oscillator runs only while it is counted. The logic raises ring_on at the clock edge two cycles
-(125 ns) before the first sample of each window, which lets the ring settle, and lowers it at the edge of the
-window's last sample. The ring therefore runs in cycles 14 to 47, 62 to 95 and 110 to 143, and is stopped in
-reset, while idle and during the solve.
+(125 ns) before the first sample of each window, which lets the ring settle, and lowers it one edge after the
+window's last sample, so the stop never races that sample. The ring therefore runs in cycles 14 to 48, 62 to 96
+and 110 to 144, and is stopped in reset, while idle and during the solve.
 
 A conversion also ends with error set and temp kept when a window holds a phase word that is not legal, when
 the ring advances fewer than 24 or more than 144 steps between two samples (a stalled or runaway ring), or when

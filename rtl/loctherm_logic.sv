@@ -122,12 +122,11 @@ module loctherm_logic (
   // ====================================================================
 
   function automatic logic ring_runs(input logic [7:0] c, input int step_start);
-    return c >= 8'(step_start + SETTLE - RING_LEAD) && c < 8'(step_start + SETTLE + WINDOW);
+    return c >= 8'(step_start + SETTLE - RING_LEAD) && c <= 8'(step_start + SETTLE + WINDOW);
   endfunction
 
-  // ring_on falls on the edge of the window's last sample. The latch bank must take that
-  // sample before the ring stops, so the stop delay of the ring has to exceed the clock
-  // tree delay of the latch bank.
+  // ring_on falls one edge after the window's last sample, so the stop never races the
+  // latch bank's clock tree on that sample.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) ring_on <= 1'b0;
     else        ring_on <= busy_next && (ring_runs(cycle_next, LO_START) || ring_runs(cycle_next, HI_START)

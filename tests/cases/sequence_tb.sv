@@ -143,22 +143,23 @@ module sequence_tb;
   // ring_on against the window samples
   // ====================================================================
 
-  // ring_on over the cycle that ends at an edge must be high exactly when that edge or the
-  // next one takes a window sample.
+  // ring_on over the cycle that ends at an edge must be high exactly when that edge, the
+  // next one or the one before takes a window sample.
   logic watch_ring = 1'b0;
-  logic last_ran = 1'b0, last_sampled = 1'b0, have_last = 1'b0;
+  logic last_ran = 1'b0, last_sampled = 1'b0, earlier_sampled = 1'b0, have_last = 1'b0;
   int   ring_cycles = 0, sample_edges = 0;
 
   always @(posedge clk_ref) if (watch_ring) begin
     logic sampled;
     sampled = dut.window_first | dut.window_step;
     if (have_last)
-      expect_true(last_ran === (last_sampled | sampled),
-                  $sformatf("ring_on %b in the cycle before edge %0d, samples at it %b and after it %b",
-                            last_ran, edges, last_sampled, sampled));
+      expect_true(last_ran === (earlier_sampled | last_sampled | sampled),
+                  $sformatf("ring_on %b in the cycle before edge %0d, samples before it %b, at it %b and after it %b",
+                            last_ran, edges, earlier_sampled, last_sampled, sampled));
     ring_cycles  += int'(ring_on);
     sample_edges += int'(sampled);
     last_ran     = ring_on;
+    earlier_sampled = (last_sampled === 1'b1);
     last_sampled = sampled;
     have_last    = 1'b1;
   end
@@ -262,8 +263,8 @@ module sequence_tb;
         @(posedge done);
         expect_good("back-to-back conversion");
         repeat (30) @(negedge clk_ref);
-        expect_true(ring_cycles == 4 * 102, $sformatf("ring_on high %0d cycles in 4 conversions, expected %0d",
-                                                      ring_cycles, 4 * 102));
+        expect_true(ring_cycles == 4 * 105, $sformatf("ring_on high %0d cycles in 4 conversions, expected %0d",
+                                                      ring_cycles, 4 * 105));
         expect_true(sample_edges == 4 * 99, $sformatf("%0d window samples in 4 conversions, expected %0d",
                                                       sample_edges, 4 * 99));
       end
