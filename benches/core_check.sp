@@ -21,7 +21,7 @@ vclk   clks  0  pulse(0 {vdd} 30n 200p 200p 31.05n 62.5n)
 rclk   clks  clk  50
 
 * core
-xring   vddr 0 en ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
+xring   vddr 0 en en ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
 xcount  vddd 0 ph0 ph5 g0 g1 g2 g3 c0 c1 c2 c3 coarse_counter
 xbank   vddd 0 clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 g0 g1 g2 g3 c0 c1 c2 c3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 latch_bank

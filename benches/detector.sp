@@ -35,7 +35,7 @@ rstart start_src start   1k
 * Detector
 * ======================================================================
 
-xring    vdd 0 en ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
+xring    vdd 0 en en ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
 xcounter vdd 0 ph0 ph5 g0 g1 g2 g3 c0 c1 c2 c3 coarse_counter
 xlatches vdd 0 clk_ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 g0 g1 g2 g3 c0 c1 c2 c3
 +        q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 latch_bank

@@ -22,16 +22,16 @@ vinn     inn_src  0  0.600
 rinp     inp_src  inp  1k
 rinn     inn_src  inn  1k
 
-* The ring starts from its enable while the converter holds its operating point
-vring_en ring_en_src  0  pwl(0 0 10n 0 10.1n {vdd})
-rring_en ring_en_src  ring_en  1k
+* The ring restarts from ring_on while the converter holds its operating point
+vring_on ring_on_src  0  pwl(0 0 10n 0 10.1n {vdd})
+rring_on ring_on_src  ring_on  1k
 
 * ======================================================================
 * Converter and ring
 * ======================================================================
 
 xvtoi    vdd  0  en  pbias  nbias  inp  inn  ictl  vtoi
-xring    vdd  0  ring_en  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
+xring    vdd  0  en  ring_on  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
 
 * ======================================================================
 * Measurement
@@ -50,7 +50,7 @@ let k = 0
 while k < 5
   let vinp_value = 0.600 + inputs_mv[k] * 1e-3
   alter vinp dc = vinp_value
-  tran 0.1n 0.4u
+  tran 0.1n 0.4u 0 0.1n
   let threshold = v(vdd)[0] / 2
   let t_first  = -1
   let t_second = -1
