@@ -21,7 +21,7 @@ set num_threads=1
 save done error tdie i(vsupply) temp0 temp1 temp2 temp3 temp4 temp5 temp6 temp7 temp8 temp9
 + temp10 temp11 temp12 count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
 + count10 count11 count12 count13 start
-tran 0.5n 10.6u 0 $&bound
+tran 0.5n 10.0u 0 $&bound
 rusage trantime tranpoints traniter
 set conversion = 1
 source $ROOT/benches/readout.ctl

@@ -23,9 +23,9 @@ cw_clk  clk_ref 0 30f                                $ wire estimate, clock to l
 
 * The current rises across the counted window from the low to the high end
 * of the ring's range, so one window sees every ring speed.
-.param i_low=4.0u i_high=16u
-iring   ictl_src 0 pwl(0 {i_low} 1.25u {i_low} 3.35u {i_high})
-rring   ictl_src ictl 10k
+.param i_low=3.0u i_high=16u
+iring   ictl 0 pwl(0 {i_low} 1.25u {i_low} 3.35u {i_high})
+cw_ictl ictl 0 15f                                   $ wire estimate, V-to-I to ring
 
 ven    en_src    0 {vdd}
 vreset reset_src 0 pwl(0 0 100n 0 100.2n {vdd})

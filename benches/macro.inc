@@ -40,7 +40,3 @@ xdut vdd 0 clk_ref rst_n en start ref_lo ref_hi ref_cm
 
 * Die temperature as a node
 btemp tdie 0 v=temper
-
-* The ring's operating point is its unstable equilibrium: hold one stage
-* so that it starts from a defined state at t = 0.
-.ic v(xdut.xring.a1)=0 v(xdut.xring.b1)={vdd}

@@ -12,7 +12,9 @@ Loctherm design review
 The plan was checked by reading and hand calculation against the requirements, with concrete cases worked
 through each block at its worst corner, and fixed before design work started. The table below keeps each
 finding, its failing case, the fix taken into the design and the test or run that covers it, with the result
-of the latest run. A result reads "not yet run" where the covering part is not built yet.
+of the latest run. A result reads "not yet run" where the covering part is not built yet. Rows P1 to P3 come
+from a second reading of the plan with cases worked through the DEM sequence, the bias start-up and the copy
+rule.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +88,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - medium
      - temp[12:0] at 1/16 C, never clipped.
      - Logic bench cases at +130 and -45 C: not yet run (the logic bench is pending).
-   * - S1
+   * - P1
      - 125 C with 5% units: the V-to-I lag (159 ns) enters the ΔVbe count settled on the first unit and leaves
        it on the last, 0.20 mV or 1.0 C (1 sigma) that no budget term holds.
      - high
@@ -94,7 +96,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
        settling time, so the V-to-I enters the count in the state it leaves it (rtl/loctherm_dem.sv).
      - benches/pair_dem.sp drives the same sequence: -0.016 to +0.007 mV with the sequence of the logic (``make pair-dem``). The lag in the model: not yet run (the model is
        pending).
-   * - S2
+   * - P2
      - en rises on a supply settled for a long time: a start-up circuit that fires only on the supply ramp
        leaves the bias at zero current.
      - high
@@ -102,7 +104,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
        off.
      - Startup bench, second run with en rising on a settled supply, own row startup_en_time at every corner
        and temperature: 0.31 to 0.41 us, limit 10 us (``signoff sim`` of the startup bench, 2026-12-20)
-   * - S3
+   * - P3
      - A window whose first or last sample falls at p = 8 or 9 reads ten steps off, because the copy equals
        the counter from ph5 on.
      - high
@@ -110,3 +112,119 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - tests/cases/detector_tb.sv, windows ending at every p: 246 checks, 0 errors, where the rule of the
        plan gives 73 errors (``make test``, and the own row detector_decode with a planted fault). Detector
        bench: as for R3
+
+2 Review of the first landing
+=============================
+
+The first transistor circuit was examined by block simulations at the named corners, by independent
+testbenches against its logic, and by a study of the simulator's cost and accuracy on the whole macro. The plan
+was changed (ring gated to its counts, a ring stage whose source current always flows, trapezoidal
+integration with a bounded step) and the change was checked again in the same way. The table below keeps the
+findings with the same columns. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, result
+   * - S1
+     - Whole macro at tt: gear with a 0.1 ns bound reads the ratio of the ring's frequencies at the two
+       references 0.13% low (about 0.5 C) at 1490 CPU-s per us; with no bound both methods are 0.1 to 9% off.
+     - high
+     - method=trap and chgtol=1e-13 in the simulator options, the step bounded at 0.1 ns in every bench and
+       all run.
+     - Convergence record, the conversion at tt with the bound halved: {{S1}}
+   * - S2
+     - Ring alone on an ideal current at five points: 1.41, 1.80 and 1.29 C off the line at tt, up to 2.41 C
+       at ff_hot, because the starved source and sink idle in triode between edges.
+     - high
+     - {{S2fix}}
+     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: {{S2}}
+   * - S3
+     - Supply bench at tt: the ring's starting condition held node b1 at the corner's 1.2 V while the
+       bench's supply started at 1.08 V, so the whole macro had no operating point.
+     - high
+     - The whole-macro benches hold no initial condition. The ring stands stopped by ring_on at the operating
+       point, and every logic level and bridge follows the supply that the bench applies.
+     - Supply bench at every process corner: {{S3}}
+   * - S4
+     - ff_hot: the 8x node sits at 0.430 V, where the sink cascode of the V-to-I keeps 31 mV against 168 mV;
+       the same 74.2 mV reads 0.52 C apart in the two modes.
+     - medium
+     - Cascode bias with 50 mV of margin down to 0.40 V, ref_cm placed so the change stays within 0.3 C.
+     - V-to-I bench at the same input in both modes, every corner: not yet run (taken with the corners and
+       mismatch).
+   * - S5
+     - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
+       11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
+     - medium
+     - Strong-inversion mirror units and a cascode bias of their own.
+     - Pair bench with mismatch samples, mirror ratio with and without chop: not yet run (taken with the
+       corners and mismatch).
+   * - S6
+     - With every select low in reset, sense_a sits at 0.48 V set by leakage.
+     - low
+     - The DEM resets to unit 0 on force_a, and no state of the logic leaves every select low.
+     - {{S6}}
+   * - S7
+     - ss_cold: the top PMOS of the V-to-I needs 0.22 to 0.28 V, so the top node stops near 0.80 V against
+       the 0.93 V of the input range.
+     - low
+     - A wider top source or another loop.
+     - V-to-I bench at 0.93 V at ss_cold: not yet run (taken with the corners and mismatch).
+   * - S8
+     - en low for a few cycles inside a count cuts it short, the ratio stays inside the solver's checks, and
+       done pulses with a temperature tens of degrees off and error low.
+     - high
+     - en is synchronized, and a conversion during which en fell ends with error set and temp kept.
+     - tests/cases/sequence_tb.sv, en low for one cycle in each step (cycles 21, 69, 117, 146 and 150):
+       26 checks, 0 errors (``make test``)
+   * - S9
+     - Samples frozen from the middle of the ΔVbe count leave N3 - N1 above the solver's lower bound, and a
+       temperature is given with error low.
+     - medium
+     - A sample whose advance lies below 24 or above 144 steps marks its window bad.
+     - tests/cases/sequence_tb.sv, a stalled ring in each window and one running too fast: 18 checks,
+       0 errors (``make test``)
+   * - S10
+     - One sampler a fifth of a step late and another a fifth early, inside the skew budget, move a count
+       by two steps at the 9 to 0 wrap.
+     - low
+     - Ties resolve to the earlier position everywhere, 9 at the wrap.
+     - tests/cases/bubble_tb.sv, every single-bubble word: 100 checks, 0 errors (``make test``)
+   * - C1
+     - supply_current and model_agreement read benches of their own, 13 conversions a CI run.
+     - high
+     - Both rows read the conversion bench, so one run per corner serves four rows.
+     - The CI log: {{C1}}
+   * - C2
+     - Runs start in row order with one core each; at 79 CPU-minutes a conversion the sign-off ends near
+       190 minutes.
+     - high
+     - At most 45 CPU-minutes a conversion, the longest rows first, the supply command's second process
+       counted as a core.
+     - {{C2}}
+   * - C3
+     - ngspice sets the step bound once a run, so the bound holds while the ring stands still.
+     - medium
+     - The bound holds all run; a time point's cost is cut by a leaner netlist and a ring that needs fewer
+       Newton iterations.
+     - Conversion CPU time at tt: {{C3}}
+   * - C4
+     - Inner samples cancel in a count, so a bench that compares only the final count tests two decodes a
+       run, and a truth taken at the bench's clock shifts the count by 1.5 steps a ns of clock delay.
+     - medium
+     - The detector bench compares the running count with the ring's steps at all 33 samples of a window,
+       with the truth instants taken at the samplers' clock node.
+     - Detector bench (row detector_count): {{C4}}
+   * - C5
+     - start held high while en rises relaunches while the bias is still starting; the first window reads
+       10% low and the result about 10 C high inside every check.
+     - medium
+     - After en rises a conversion starts only on a fresh rising edge of start.
+     - tests/cases/sequence_tb.sv, start held high while en rises, and back-to-back conversions: 5 and 10
+       checks, 0 errors (``make test``)
