@@ -7,7 +7,7 @@ RECORDS := benches/records.toml
 RTL     := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl curve check-curve convert pair-dem core-check signoff test clean
+.PHONY: all rtl curve check-curve convert pair-dem pair-reset core-check signoff test clean
 
 all: rtl
 
@@ -44,6 +44,12 @@ pair-dem:
 	for corner in $(CORNERS); do \
 	  signoff sim $(RECORDS) pair_dem --corner $$corner --at temp=-40,125 || exit 1; \
 	done | tee build/records/pair-dem.txt
+
+pair-reset:
+	mkdir -p build/records
+	for corner in $(CORNERS); do \
+	  signoff sim $(RECORDS) pair_reset --corner $$corner --samples 0 || exit 1; \
+	done | tee build/records/pair-reset.txt
 
 core-check:
 	mkdir -p build/records
