@@ -9,7 +9,7 @@ core check of ring, coarse counter and latch bank
 * The time step is capped at 0.1 ns because longer steps stopped the run
 * on 'timestep too small' at ictl. The shunts give the dynamic nodes of the
 * counter and samplers a path in the operating point, which failed at ss_cold.
-.option reltol=1e-3 rshunt=1e12
+.option method=trap chgtol=1e-13 reltol=1e-3 rshunt=1e12
 
 * supplies and stimulus
 .param iset = 5.5u
@@ -53,7 +53,32 @@ save v(xbank.ck0) i(vring) i(vdet)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 save v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17)
 
-foreach current 5.5u 11u
+* top of the range: the current is scaled twice on short runs until the
+* ring runs at 205 MHz, just above the range, where a step is 0.49 ns
+let top = 16u
+let pass = 0
+while pass lt 2
+  alterparam iset = $&top
+  reset
+  tran 0.5n 150n 0 0.1n
+  let cal1 = -1
+  let cal2 = -1
+  meas tran vcal find v(vddr) at=1n
+  let mid = vcal/2
+  meas tran cal1 when v(ph0)=$&mid rise=5
+  meas tran cal2 when v(ph0)=$&mid rise=15
+  if (cal1 lt 0) or (cal2 le cal1)
+    echo "core_check: the ring did not run at the top current"
+    quit 1
+  end
+  let top = top * 205e6 * (cal2 - cal1)/10
+  let pass = pass + 1
+end
+let itop = top*1e6
+echo "i_top_ua = $&itop"
+set top = "$&top"
+
+foreach current 5.5u $top
   alterparam iset = $current
   reset
   tran 0.5n 1.2u 0 0.1n
@@ -83,18 +108,27 @@ foreach current 5.5u 11u
     meas tran tr when v(ph0)=$&th rise=$&rise
     let tg = tr + 0.4*period
     let tc = tr + 0.9*period
+    let tp = tr + 0.25*period
     let value = 0
+    let early = 0
     let held = 0
     let bit = 3
     while bit ge 0
       meas tran vg find v(g$&bit) at=$&tg
       meas tran vc find v(c$&bit) at=$&tc
+      meas tran vp find v(c$&bit) at=$&tp
       let value = 2*value + (((vg gt th) + value - 2*floor(value/2)) eq 1)
+      let early = 2*early + (((vp gt th) + early - 2*floor(early/2)) eq 1)
       let held = held + ((vg gt th) ne (vc gt th))
       let bit = bit - 1
     end
     if (last ge 0) and (value ne (last + 1 - 16*floor((last + 1)/16)))
       let gray = gray + 1
+    end
+
+    * the copy keeps the previous count until ph5 and takes the new one after
+    if (last ge 0) and (early ne last)
+      let held = held + 1
     end
     if held gt 0
       let copies = copies + 1

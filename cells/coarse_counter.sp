@@ -1,6 +1,49 @@
 * ----------------------------------------------------------------------
-* coarse_counter.sp    gray counter on ph0, copy register on ph5
+* coarse_counter.sp    gray counter on ph0, copy latches on ph5
 * ----------------------------------------------------------------------
+
+* ======================================================================
+* Flip-flop
+* ======================================================================
+
+* TSPC flip-flop on the falling edge of ckb, with a static output stage.
+* qb is held dynamically while ckb is high.
+
+.subckt coarse_counter_flop vdd vss d ckb q
+
+xmap       x        d        vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
+xmcn       x        ckb      a        vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
+xman       a        d        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
+xmfp       b        ckb      vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
+xmep       y        x        b        vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
+xmpn       y        ckb      vss      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
+xmhp       c        y        vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
+xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
+xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
+xmon       q        qb       vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, copy and sampler
+xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, copy and sampler
+
+.ends coarse_counter_flop
+
+* ======================================================================
+* Copy latch
+* ======================================================================
+
+* Transparent while ck is high and ckb low, and held dynamically otherwise.
+* The latch takes the complement of its bit and restores it at the output.
+
+.subckt coarse_counter_latch vdd vss d_b ck ckb q
+
+xmpn       held     ck       d_b      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ pass gate, settles well inside one step
+xmpp       held     ckb      d_b      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ pass gate, settles well inside one step
+xmon       q        held     vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
+xmop       q        held     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
+
+.ends coarse_counter_latch
+
+* ======================================================================
+* Counter
+* ======================================================================
 
 .subckt coarse_counter vdd vss ph0 ph5 g0 g1 g2 g3 c0 c1 c2 c3
 
@@ -80,105 +123,25 @@ xmd3bp     d3      g1      m3      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09
 * An output can glitch briefly as ckb0 falls. The glitch reaches a first
 * stage only after the second stage has evaluated, so it is never captured.
 
-xmf0ap     f0x     d0      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf0cn     f0x     ckb0    f0a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf0an     f0a     d0      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf0fp     f0b     ckb0    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf0ep     f0y     f0x     f0b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf0pn     f0y     ckb0    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmf0hp     f0c     f0y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf0gp     f0qb    ckb0    f0c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf0hn     f0qb    f0y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmf0on     g0      f0qb    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, register and sampler
-xmf0op     g0      f0qb    vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, register and sampler
-
-xmf1ap     f1x     d1      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf1cn     f1x     ckb0    f1a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf1an     f1a     d1      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf1fp     f1b     ckb0    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf1ep     f1y     f1x     f1b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf1pn     f1y     ckb0    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmf1hp     f1c     f1y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf1gp     f1qb    ckb0    f1c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf1hn     f1qb    f1y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmf1on     g1      f1qb    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, register and sampler
-xmf1op     g1      f1qb    vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, register and sampler
-
-xmf2ap     f2x     d2      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf2cn     f2x     ckb0    f2a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf2an     f2a     d2      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf2fp     f2b     ckb0    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf2ep     f2y     f2x     f2b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf2pn     f2y     ckb0    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmf2hp     f2c     f2y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf2gp     f2qb    ckb0    f2c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf2hn     f2qb    f2y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmf2on     g2      f2qb    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, register and sampler
-xmf2op     g2      f2qb    vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, register and sampler
-
-xmf3ap     f3x     d3      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf3cn     f3x     ckb0    f3a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf3an     f3a     d3      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmf3fp     f3b     ckb0    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf3ep     f3y     f3x     f3b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmf3pn     f3y     ckb0    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmf3hp     f3c     f3y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf3gp     f3qb    ckb0    f3c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmf3hn     f3qb    f3y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmf3on     g3      f3qb    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, register and sampler
-xmf3op     g3      f3qb    vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, register and sampler
+xflop0    vdd vss d0 ckb0 g0 coarse_counter_flop
+xflop1    vdd vss d1 ckb0 g1 coarse_counter_flop
+xflop2    vdd vss d2 ckb0 g2 coarse_counter_flop
+xflop3    vdd vss d3 ckb0 g3 coarse_counter_flop
 
 * ======================================================================
-* Copy register
+* Copy
 * ======================================================================
 
-xmr0ap     r0x     g0      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr0cn     r0x     ckb5    r0a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr0an     r0a     g0      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr0fp     r0b     ckb5    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr0ep     r0y     r0x     r0b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr0pn     r0y     ckb5    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmr0hp     r0c     r0y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr0gp     r0qb    ckb5    r0c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr0hn     r0qb    r0y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmr0on     c0      r0qb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
-xmr0op     c0      r0qb    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
+* The latches are open while ph5 is high (ckb5 low and ckb0 high), when the
+* counter is stable, so the copy changes only after each rising ph5 edge.
+* Both gates close one inverter after ph0 rises, which leaves the
+* counter's clock-to-output delay and one inverter as hold margin, glitch
+* included. The complements feed them, which restores the polarity.
 
-xmr1ap     r1x     g1      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr1cn     r1x     ckb5    r1a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr1an     r1a     g1      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr1fp     r1b     ckb5    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr1ep     r1y     r1x     r1b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr1pn     r1y     ckb5    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmr1hp     r1c     r1y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr1gp     r1qb    ckb5    r1c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr1hn     r1qb    r1y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmr1on     c1      r1qb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
-xmr1op     c1      r1qb    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
-
-xmr2ap     r2x     g2      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr2cn     r2x     ckb5    r2a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr2an     r2a     g2      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr2fp     r2b     ckb5    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr2ep     r2y     r2x     r2b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr2pn     r2y     ckb5    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmr2hp     r2c     r2y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr2gp     r2qb    ckb5    r2c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr2hn     r2qb    r2y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmr2on     c2      r2qb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
-xmr2op     c2      r2qb    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
-
-xmr3ap     r3x     g3      vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr3cn     r3x     ckb5    r3a     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr3an     r3a     g3      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmr3fp     r3b     ckb5    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr3ep     r3y     r3x     r3b     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmr3pn     r3y     ckb5    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmr3hp     r3c     r3y     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr3gp     r3qb    ckb5    r3c     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmr3hn     r3qb    r3y     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmr3on     c3      r3qb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
-xmr3op     c3      r3qb    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
+xcopy0    vdd vss n0 ckb0 ckb5 c0 coarse_counter_latch
+xcopy1    vdd vss n1 ckb0 ckb5 c1 coarse_counter_latch
+xcopy2    vdd vss n2 ckb0 ckb5 c2 coarse_counter_latch
+xcopy3    vdd vss n3 ckb0 ckb5 c3 coarse_counter_latch
 
 * output wires
 cw_g0 g0 vss 5f  $ wire estimate

@@ -113,6 +113,9 @@ and the fix that was taken. They are grouped by block.
    * - Runs of the ring with an unbounded time step stopped with "timestep too small" at ictl.
      - With steps of 0.5 ns the integration ran ahead of the ring's edges and collapsed.
      - The macro benches bound the step at 0.1 ns and the detector bench at 0.2 ns.
+   * - The core check passed at 11 uA, which ran the ring at 142 MHz at tt, short of the top of its range.
+     - The bench set a fixed current, and the frequency at a given current moves with the corner.
+     - Two short runs scale the current until the ring runs at 205 MHz, and the core check runs there.
    * - The whole macro spent as long factoring its matrix as evaluating its devices.
      - The default sparse solver's ordering gave 30,000 fill-ins against 17,000 entries.
      - KLU, with 3,600 fill-ins and a tenth of the factor time.

@@ -30,7 +30,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - Eight unit moves per count, each break-before-make with the sense path held one half-cycle
        either side of the move; cascoded mirror chopped once at mid-count.
      - ``make pair-dem`` (benches/pair_dem.sp), DEM average against the DC ΔVbe within 0.05 mV:
-       -0.016 to +0.007 mV at every corner, -40 and 125 C (``make pair-dem``, 2026-12-20)
+       -0.016 to +0.007 mV at every corner, -40 and 125 C (``make pair-dem``, 2026-12-21)
    * - R2
      - Every corner: two high-impedance forcing loops leave an undamped common-mode pole pair near 24 MHz.
      - high
@@ -40,7 +40,7 @@ of the latest run. A result reads "not yet run" where the covering part is not b
    * - R3
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
-     - One Gray counter on ph0 and a copy register loaded on ph5.
+     - One Gray counter on ph0 and a copy of it taken at each rising ph5 edge (latches open while ph5 is high).
      - Detector bench (row detector_count) with an en off and on cycle before the windows: -0.63 and
        +0.17 steps at tt without mismatch, run outside CI; in CI the runs time out (about 1.5 CPU-hours each).
        tests/cases/detector_tb.sv, every end position and 200 random start states: 246 checks, 0 errors (``make test``)
@@ -49,7 +49,8 @@ of the latest run. A result reads "not yet run" where the covering part is not b
      - high
      - Synchronous Gray counter, all bits on ph0.
      - Detector bench at the high end of the ring's range at every corner: +0.17 steps at 175 MHz at tt,
-       outside CI; the other corners not yet run to the end
+       outside CI; the other corners not yet run to the end. Core check at 205 MHz, every corner: no counter,
+       copy or sampled-word error (``make core-check``, 2026-12-21)
    * - R5
      - start while en rises, or en dropped with start held: zero counts reach the divider, r = 0/0.
      - medium

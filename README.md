@@ -32,7 +32,7 @@ counts before it maps the pair's count to temperature.
 The table below gives each row of the specification that has a transistor bench, with the latest figure and
 the run that made it. All figures are from the schematic netlists of cells/ with the kit's models; nothing is
 drawn yet, so the detector row, which the specification holds on extracted transistors, is on the schematic.
-Runs named by a command were made on 2026-12-20 with the configuration of this commit.
+Runs named by a command were made on 2026-12-20 and 2026-12-21 with the configuration of this commit.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -47,11 +47,13 @@ Runs named by a command were made on 2026-12-20 with the configuration of this c
 | detector_decode (own row) | 0 errors | 0 errors in 246 windows | `signoff sim signoff/loctherm.toml decode --corner tt --samples 0` |
 | ring_linearity | 0.5 C | 0.88 C (tt) to 1.92 C (ff_hot), missed | `signoff run signoff/loctherm.toml` (CI) |
 
-Three design checks without a row of their own are make targets.
+Five design checks without a row of their own are make targets.
 
 | Check | Limit | Figure | Run |
 |---|---|---|---|
 | DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.007 mV, 3 corners | `make pair-dem` |
+| Pair in the DEM reset state (unit 0 on force_a, hold and chop low), both sense nodes at a diode voltage | 0.35 to 0.95 V | sense_a 0.504 to 0.736 V, sense_b 0.430 to 0.693 V, 3 corners | `make pair-reset` |
+| Ring, counter and latch bank at 5.5 uA and at 205 MHz: counter steps, copy, sampled words | no error, no unsettled bit | 0 errors at 71 to 89 MHz and at 205 MHz, 3 corners | `make core-check` |
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
 | Logic against an ideal ring, whole conversions | no error | 9 checks, 0 errors | `make test` |
 
