@@ -85,6 +85,7 @@ through d_cosim. The table below gives the cost of the benches on this machine, 
 | detector | 7.3 us | about 9 CPU-minutes per microsecond at the low end of the ring's range, about 22 at the high end | benches/detector.sp at tt |
 | linearity | 5 x 0.4 us | 13.5 CPU-minutes | the linearity run of section 1 |
 | startup, stability | 9 points each | under 30 CPU-seconds | the runs of section 1 |
+| core check (ring, counter, latch bank, 431 MOS) | 2 x 1.2 us, after 2 x 0.15 us that set the top current | 304 CPU-seconds per microsecond at 77 MHz, 412 at 205 MHz | benches/core_check.sp at tt, run side by side with the same bench on the earlier 459-MOS netlists, which took 319 and 435 |
 
 A conversion thus needs about 4 CPU-hours and a detector run about 1.5 CPU-hours, against the 120 minutes
 of a whole CI run. The conversion, supply, current and detector benches are therefore given 2 minutes in
