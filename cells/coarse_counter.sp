@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* coarse_counter.sp    gray counter on ph0, copy latches on ph5
+* coarse_counter.sp    gray counter on ph0, copy register on ph5
 * ----------------------------------------------------------------------
 
 * ======================================================================
@@ -24,22 +24,6 @@ xmon       q        qb       vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0
 xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, copy and sampler
 
 .ends coarse_counter_flop
-
-* ======================================================================
-* Copy latch
-* ======================================================================
-
-* Transparent while ck is high and ckb low, and held dynamically otherwise.
-* The latch takes the complement of its bit and restores it at the output.
-
-.subckt coarse_counter_latch vdd vss d_b ck ckb q
-
-xmpn       held     ck       d_b      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ pass gate, settles well inside one step
-xmpp       held     ckb      d_b      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ pass gate, settles well inside one step
-xmon       q        held     vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ output, p twice n
-xmop       q        held     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, p twice n
-
-.ends coarse_counter_latch
 
 * ======================================================================
 * Counter
@@ -132,16 +116,13 @@ xflop3    vdd vss d3 ckb0 g3 coarse_counter_flop
 * Copy
 * ======================================================================
 
-* The latches are open while ph5 is high (ckb5 low and ckb0 high), when the
-* counter is stable, so the copy changes only after each rising ph5 edge.
-* Both gates close one inverter after ph0 rises, which leaves the
-* counter's clock-to-output delay and one inverter as hold margin, glitch
-* included. The complements feed them, which restores the polarity.
-
-xcopy0    vdd vss n0 ckb0 ckb5 c0 coarse_counter_latch
-xcopy1    vdd vss n1 ckb0 ckb5 c1 coarse_counter_latch
-xcopy2    vdd vss n2 ckb0 ckb5 c2 coarse_counter_latch
-xcopy3    vdd vss n3 ckb0 ckb5 c3 coarse_counter_latch
+* The register loads on every falling edge of ckb5 (ph5 rising), five
+* steps after the counter moved, so the copy is the counter less one from a
+* ph0 edge to the next ph5 edge and equal to it after that.
+xcopy0    vdd vss g0 ckb5 c0 coarse_counter_flop
+xcopy1    vdd vss g1 ckb5 c1 coarse_counter_flop
+xcopy2    vdd vss g2 ckb5 c2 coarse_counter_flop
+xcopy3    vdd vss g3 ckb5 c3 coarse_counter_flop
 
 * output wires
 cw_g0 g0 vss 5f  $ wire estimate
