@@ -54,7 +54,9 @@ while k < 5
   meas tran t_first  when v(ph0)=$&threshold rise=1    td=0.1u
   meas tran t_second when v(ph0)=$&threshold rise=2    td=0.1u
   meas tran t_last   when v(ph0)=$&threshold rise=last td=0.1u
-  if t_first < 0.1u
+  * A crossing can be interpolated up to a step before td, so only the
+  * sentinel marks a missing edge.
+  if t_first < 0
     echo "ring_check: ph0 has no edge after 0.1 us"
     quit 1
   end

@@ -54,7 +54,7 @@ while run < 2
     let rise = k + 1
     let t_edge = -1
     meas tran t_edge when v(ph0)=$&threshold rise=$&rise td=50.1n
-    if t_edge < t_on
+    if t_edge < 0
       echo "ring_restart: ph0 has fewer than 61 edges after the restart"
       quit 1
     end

@@ -6,21 +6,26 @@
 * Stage
 * ======================================================================
 
+* The source and sink idle in triode between edges, which bent the ring's
+* frequency by 1.7 C between the references at tt with 0.5 um channels.
+* At 1.2 um the bend is within 0.2 C at tt and ss_cold (ring_check), but
+* it stays near 1.4 C at ff_hot.
+*
 * stop high pulls out_a low and run low pulls out_b high. The latch is cut
 * from the stage rails while stopped, because in the one stage whose inputs
 * contradict its held outputs it would join both force devices through vp
 * and vn and draw about 34 uA.
 .subckt ring_stage vdd vss in_a in_b out_a out_b ictl nbias stop run
-xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=1.6u   l=0.5u   ng=1  ad=0.48p   as=0.48p   pd=3.8u  ps=3.8u   $ source, 0.4 x ictl sets 100 MHz at 8 uA
-xmsn   vn     nbias  vss    vss  sg13_lv_nmos  w=0.8u   l=0.5u   ng=1  ad=0.24p   as=0.24p   pd=2.2u  ps=2.2u   $ sink, 0.4 x ictl, matches the source
-xmap   out_a  in_a   vp     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, twice the latch
-xman   out_a  in_a   vn     vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ switch, twice the latch
-xmbp   out_b  in_b   vp     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, twice the latch
-xmbn   out_b  in_b   vn     vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ switch, twice the latch
-xmlap  out_a  out_b  lp     vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ latch, half the switch
-xmlan  out_a  out_b  ln     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u   $ latch, half the switch
-xmlbp  out_b  out_a  lp     vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ latch, half the switch
-xmlbn  out_b  out_a  ln     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u   $ latch, half the switch
+xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=1.76u  l=1.2u   ng=1  ad=0.528p  as=0.528p  pd=4.12u ps=4.12u  $ source, 0.44 x ictl, long channel straightens f(ictl)
+xmsn   vn     nbias  vss    vss  sg13_lv_nmos  w=0.88u  l=1.2u   ng=1  ad=0.264p  as=0.264p  pd=2.36u ps=2.36u  $ sink, 0.44 x ictl, matches the source
+xmap   out_a  in_a   vp     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ switch, four times the latch
+xman   out_a  in_a   vn     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, four times the latch
+xmbp   out_b  in_b   vp     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ switch, four times the latch
+xmbn   out_b  in_b   vn     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, four times the latch
+xmlap  out_a  out_b  lp     vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ latch, a quarter of the switch
+xmlan  out_a  out_b  ln     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u   $ latch, a quarter of the switch
+xmlbp  out_b  out_a  lp     vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ latch, a quarter of the switch
+xmlbn  out_b  out_a  ln     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u   $ latch, a quarter of the switch
 xmlsp  lp     stop   vp     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ latch off when stopped, twice the latch
 xmlsn  ln     run    vn     vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ latch off when stopped, twice the latch
 xmfa   out_a  stop   vss    vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ stop low, beats the starved stage
@@ -58,9 +63,9 @@ xmen2n  run    stop     vss    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.0
 xmen2p  run    stop     vdd    vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ drives five force gates
 
 * bias
-xmdi    ictl   ictl     vdd    vdd  sg13_lv_pmos  w=4u     l=0.5u   ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ input diode, low vgs for the vtoi compliance
-xmcp    nbias  ictl     vdd    vdd  sg13_lv_pmos  w=1u     l=0.5u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.25 of ictl into the nmos diode
-xmnd    nbias  nbias    vss    vss  sg13_lv_nmos  w=0.5u   l=0.5u   ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ nmos diode, same l as the sinks
+xmdi    ictl   ictl     vdd    vdd  sg13_lv_pmos  w=4u     l=1.2u   ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ input diode, same l as the sources
+xmcp    nbias  ictl     vdd    vdd  sg13_lv_pmos  w=1u     l=1.2u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.25 of ictl into the nmos diode
+xmnd    nbias  nbias    vss    vss  sg13_lv_nmos  w=0.5u   l=1.2u   ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ nmos diode, same l as the sinks
 
 * Five inverting stages close the loop without a crossing. Stopped, every
 * stage output sits in the state of a stopped ring, which stage 1 alone

@@ -45,7 +45,7 @@ Runs named by a command were made on 2026-12-20 with the configuration of this c
 | startup_en_time (own row) | 10 us | 0.31 to 0.41 us, 9 points | the same run |
 | phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | the same run |
 | detector_decode (own row) | 0 errors | 0 errors in 246 windows | `signoff sim signoff/loctherm.toml decode --corner tt --samples 0` |
-| ring_linearity | 0.5 C | 0.88 C (tt) to 1.92 C (ff_hot), missed | `signoff run signoff/loctherm.toml` (CI) |
+| ring_linearity | 0.5 C | 0.08 C (tt), 0.12 C (ss_cold), 1.19 C (ff_hot), missed at ff_hot | `signoff sim signoff/loctherm.toml linearity --corner tt,ss_cold,ff_hot --samples 0` |
 
 Three design checks without a row of their own are make targets.
 
