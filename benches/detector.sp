@@ -13,21 +13,24 @@ detector: ring, counter, latch bank and logic against the ring's own steps
 * Supply, clock and ring current
 * ======================================================================
 
-vsupply supply 0 {vdd}
+* The supply ramps up from zero, so the operating point is the trivial one
+* at 0 V. With mismatch the operating point of the stopped ring, the
+* counter and the samplers at full supply is not found.
+vsupply supply 0 pwl(0 0 50n {vdd})
 rsupply supply vdd 2                                 $ package and grid
 csupply vdd    0   200p                              $ on-chip decoupling
 
-vclock  clock_src 0 pulse(0 {vdd} 20n 200p 200p 31.05n 62.5n)
+vclock  clock_src 0 pulse(0 {vdd} 70n 200p 200p 31.05n 62.5n)
 rclock  clock_src clk_ref 50
 cw_clk  clk_ref 0 30f                                $ wire estimate, clock to latch bank and logic
 
 * The current rises across the counted window from the low to the high end
 * of the ring's range, so one window sees every ring speed.
 .param i_low=3.0u i_high=16u
-iring   ictl 0 pwl(0 {i_low} 1.25u {i_low} 3.35u {i_high})
+iring   ictl 0 pwl(0 0 50n {i_low} 1.25u {i_low} 3.35u {i_high})
 cw_ictl ictl 0 15f                                   $ wire estimate, V-to-I to ring
 
-ven    en_src    0 {vdd}
+ven    en_src    0 pwl(0 0 50n {vdd})
 vreset reset_src 0 pwl(0 0 100n 0 100.2n {vdd})
 vstart start_src 0 pwl(0 0 200n 0 200.2n {vdd})
 ren    en_src    en      1k
