@@ -3,6 +3,11 @@ Bias start-up from a supply ramp and from power-down
 * startup.sp    bias start-up on a supply ramp and on enable
 * ----------------------------------------------------------------------
 
+* Trapezoidal integration keeps a slow undamped error on the enabled bias of
+* run 2 (settle_en_us of 19 us at a 10 ns and at a 0.1 ns bound), where gear
+* settles at 0.36 us at both bounds. The bench has no ring, so it takes gear.
+.option method=gear
+
 * ======================================================================
 * Run 1: supply ramp, en tied to the supply
 * ======================================================================

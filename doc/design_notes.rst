@@ -106,13 +106,16 @@ and the fix that was taken. They are grouped by block.
      - The script refuses a reversed window and too few edges.
    * - The whole macro started with a stopped ring.
      - With en high the ring's operating point is its unstable equilibrium.
-     - An initial condition on one stage starts the ring at t = 0.
+     - An initial condition on one stage started the ring at t = 0. Since the logic gates the ring, ring_on
+       is low at the operating point and holds every stage stopped, so the benches carry no initial
+       condition.
    * - Macro benches could not read their control scripts.
      - Each run works in its own folder, where a relative path does not reach benches/.
      - Scripts are sourced through $ROOT.
    * - Runs of the ring with an unbounded time step stopped with "timestep too small" at ictl.
      - With steps of 0.5 ns the integration ran ahead of the ring's edges and collapsed.
-     - The macro benches bound the step at 0.1 ns and the detector bench at 0.2 ns.
+     - Every bench bounds the step at 0.1 ns with trapezoidal integration. The detector bench's earlier
+       0.2 ns with gear read the ring wrong.
    * - The core check passed at 11 uA, which ran the ring at 142 MHz at tt, short of the top of its range.
      - The bench set a fixed current, and the frequency at a given current moves with the corner.
      - Two short runs scale the current until the ring runs at 205 MHz, and the core check runs there.
@@ -124,10 +127,86 @@ and the fix that was taken. They are grouped by block.
      - The linearity bench sets reltol to 1e-4.
    * - The supply bench has no operating point at 1.08 V at tt: gmin stepping, source stepping and the
        transient operating point all fail, while the conversion bench at 1.2 V and at ss_cold converges.
-     - Not found yet.
-     - None yet. The row stands in signoff/pending.
+     - The ring's starting condition held node b1 at the corner's 1.2 V while the bench's supply started at
+       1.08 V.
+     - The macro benches hold no initial condition, and the supply bench runs each supply as its own
+       conversion, with every logic level and bridge at that supply.
    * - A whole-macro conversion needs about 4 CPU-hours, against 5 CPU-minutes in the plan's budget.
      - The ring, its ten phases, the samplers' input stages and the counter switch about every 0.1 ns, so
        every run takes 20 to 30 time points a nanosecond, each evaluating about 1,000 PSP transistors.
-     - None yet. The conversion, supply, current and detector rows stand in signoff/pending until the
-       simulation cost comes down by a factor of about 30.
+     - Trapezoidal integration in place of gear (2.6 times cheaper at the same 0.1 ns bound), the ring
+       stopped outside its windows, a 153-cycle conversion and a leaner pair: about 76 CPU-minutes a
+       conversion at tt. That is still above the 45 that would let the supply bench run in the CI, so the
+       supply bench is a recorded make target.
+   * - The detector bench had no operating point with the ring fed through a 10 kOhm resistor.
+     - Gmin stepping drove the resistor's free end away from the input diode's voltage.
+     - The current source drives the ring's input directly, with the input's wire load.
+   * - The detector bench had no operating point with mismatch at the samples of tt, though it had one
+       without.
+     - Not isolated. From the full supply, gmin stepping, source stepping and the transient operating point
+       all fail once the devices carry mismatch.
+     - The bench ramps its supply, en and ring current from zero in 50 ns, so the operating point is the
+       trivial one at 0 V.
+   * - The copy register drawn as four pass-gate latches left the whole macro without an operating point,
+       though the core check of ring, counter and samplers ran.
+     - Not isolated. Each latch's two pass devices were clocked by different phases; with the former
+       flip-flops in their place the same deck finds its operating point at once.
+     - The copy register is again four flip-flops on ph5, the counter's own flip-flop subcircuit.
+   * - ring_on fell on the clock edge of a window's last sample.
+     - The stop then raced the latch bank's clock tree on that sample.
+     - ring_on falls one edge later, at the cost of one cycle of running ring a window.
+
+1.5 Ring
+--------
+
+The ring_linearity row asks for the V-to-I and ring within 0.5 C of the line through the two references. The
+first cut read 0.88 C at tt and 1.92 C at ff_hot, and its ring alone on an ideal current 1.40, 1.78 and
+1.28 C at the three inner points at tt, because the starving source idles in triode between edges and
+delivers 0.236 times the control current at the low reference but 0.217 times at the high one. The attempts
+are kept below, each from ``signoff sim signoff/loctherm.toml ring_check`` and ``linearity`` at the named
+corners without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause of the miss
+   * - 1, first cut: current-starved stage with 0.5 um source and sink.
+     - Row 0.88 C at tt to 1.92 C at ff_hot; ring alone 1.69, 1.55 and 2.30 C at tt, ss_cold and ff_hot
+       once the latch was cut from the rails while stopped.
+     - The delivered current falls by 8% across the span.
+   * - 2, dump paths that hold the stage's rails vp and vn below the supplies: clamps with fixed gates,
+       clamps held by a replica loop, clamps biased from the source's own gate.
+     - Ring alone 1.68 to 2.35 C, 5.2 to 10 C and 1.45 C at tt (2.14 C at ff_hot) in turn; with 0.35 V
+       margins the ring does not oscillate.
+     - A dump that holds the rails below the supply makes the swing, or the share of the edge current
+       taken by the clamp, move with the control current. The stage must keep its full swing.
+   * - 3, longer source and sink channels (1.2 um), widened to 0.44 times the control current to keep the
+       span at ss_cold.
+     - Row 0.08 C at tt and 0.12 C at ss_cold, 1.19 C at ff_hot; ring alone 0.12, 0.20 and 1.41 C.
+     - At 1.2 um ff_hot lies about 1.2 C above tt at every length tried (125 C +0.07 C, ff process
+       +0.46 C, 1.32 V +0.45 C). The length sweep at tt crosses zero near 1.25 um (0.5 um 1.28 C, 1.0 um
+       0.75 C, 1.4 um -0.39 C, 2.0 um -1.75 C), so the bend is a balance of two terms that the fast
+       corner moves apart. A convex copy leg in the V-to-I would act the same at every corner and cannot
+       take out a bend that only ff_hot has.
+
+Two failures met on the way are kept with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The stopped ring drew about 34 uA.
+     - In the one stage whose inputs contradict its held outputs, the latch joined both stop devices
+       through the stage's rails.
+     - The latch is cut from the rails while the ring is stopped (two MOS a stage); the stopped ring draws
+       18 uA with en high, the input diode and its copies, and 1.9 nA with en low.
+   * - The span between the references fell to 43.8 MHz at ss_cold with the long channels.
+     - The longer source and sink slowed the ring.
+     - Source and sink widened to 0.44 times the control current at the same current density; the span is
+       48.7 MHz at ss_cold (N2 - N1 of about 974).

@@ -143,8 +143,11 @@ findings with the same columns. No limit was eased.
      - Ring alone on an ideal current at five points: 1.41, 1.80 and 1.29 C off the line at tt, up to 2.41 C
        at ff_hot, because the starved source and sink idle in triode between edges.
      - high
-     - {{S2fix}}
-     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: {{S2}}
+     - Source and sink of 1.2 um channels at 0.44 times the control current, so the triode loss nearly
+       cancels across the span; dump paths that hold the stage's rails were tried and fail (design notes,
+       section 1.5).
+     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: ring alone 0.12, 0.20 and 1.41 C, row 0.08 and 0.12 C at tt and ss_cold but 1.19 C at ff_hot, missed
+       after three attempts and pending (``signoff sim`` of ring_check and linearity, 2026-12-21)
    * - S3
      - Supply bench at tt: the ring's starting condition held node b1 at the corner's 1.2 V while the
        bench's supply started at 1.08 V, so the whole macro had no operating point.
@@ -170,7 +173,10 @@ findings with the same columns. No limit was eased.
      - With every select low in reset, sense_a sits at 0.48 V set by leakage.
      - low
      - The DEM resets to unit 0 on force_a, and no state of the logic leaves every select low.
-     - {{S6}}
+     - ``make pair-reset`` (benches/pair_reset.sp), the pair with unit 0 on force_a: sense_a at 0.643,
+       0.736 and 0.504 V and sense_b at 0.588, 0.693 and 0.430 V at tt, ss_cold and ff_hot, diode voltages
+       both (``make pair-reset``, 2026-12-21). tests/cases/sequence_tb.sv, exactly one select high from
+       reset on: 913 checks, 0 errors (``make test``)
    * - S7
      - ss_cold: the top PMOS of the V-to-I needs 0.22 to 0.28 V, so the top node stops near 0.80 V against
        the 0.93 V of the input range.
