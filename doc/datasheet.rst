@@ -116,24 +116,27 @@ as the README gives them with the runs that made them.
    * - Parameter
      - Limit
      - Figure
-   * - Temperature error, -40 to 125 C, 1.08 to 1.32 V, no trim
+   * - Temperature error, -40 to 125 C, 1.08 to 1.32 V, no trim, with mismatch (model)
      - ±4.5 C
-     - not yet simulated to the end of a conversion
+     - not yet available (the model is not built)
+   * - Error of one conversion at tt, ss_cold (-40 C, 1.08 V) and ff_hot (125 C, 1.32 V), transistors
+     - ±4.5 C
+     - +0.13, -0.06 and +0.19 C
    * - Code change from 1.08 to 1.32 V at 27 C
      - ±1.0 C
-     - not yet simulated to the end of a conversion
+     - +0.75 C at tt; ss_cold and ff_hot not yet run
    * - Supply current while converting, tt
      - 200 uA
-     - not yet simulated to the end of a conversion
+     - 69.8 uA (47.3 uA at ss_cold, 132.5 uA at ff_hot)
    * - Bias start-up after a supply ramp
      - 10 us
      - 0.97 to 1.14 us
    * - Bias start-up after en on a settled supply
      - 10 us
-     - 0.31 to 0.41 us
+     - 0.32 to 0.41 us
    * - Phase margin of the V-to-I loops
      - 55 deg
      - 63.7 to 67.8 deg
    * - Linearity of V-to-I and ring between the references
      - 0.5 C
-     - 0.88 C at tt to 1.92 C at ff_hot, missed
+     - 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed

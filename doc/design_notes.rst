@@ -138,6 +138,11 @@ and the fix that was taken. They are grouped by block.
        stopped outside its windows, a 153-cycle conversion and a leaner pair: about 76 CPU-minutes a
        conversion at tt. That is still above the 45 that would let the supply bench run in the CI, so the
        supply bench is a recorded make target.
+   * - With trapezoidal integration the start-up bench read 19 us for the bias enabled on a settled
+       supply, at every corner, against 0.32 to 0.41 us with gear.
+     - Trapezoidal integration leaves an undamped numerical error on the enabled bias, at a 10 ns and at a
+       0.1 ns bound alike; gear at 0.1 ns settles at 0.38 us, so the bias itself settles.
+     - The start-up bench, which has no ring, sets method=gear for itself.
    * - The detector bench had no operating point with the ring fed through a 10 kOhm resistor.
      - Gmin stepping drove the resistor's free end away from the input diode's voltage.
      - The current source drives the ring's input directly, with the input's wire load.

@@ -42,17 +42,17 @@ rule.
    * - R3
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
-     - One Gray counter on ph0 and a copy of it taken at each rising ph5 edge (latches open while ph5 is high).
-     - Detector bench (row detector_count) with an en off and on cycle before the windows: -0.63 and
-       +0.17 steps at tt without mismatch, run outside CI; in CI the runs time out (about 1.5 CPU-hours each).
+     - One Gray counter on ph0 and a register of flip-flops that copies it at each rising ph5 edge.
+     - Detector bench (row detector_count), one window from a restart of the ring: as for C4.
        tests/cases/detector_tb.sv, every end position and 200 random start states: 246 checks, 0 errors (``make test``)
    * - R4
      - ss_cold at the top of the range: a ripple counter settles in 1.4 ns against 1.0 ns allowed.
      - high
      - Synchronous Gray counter, all bits on ph0.
-     - Detector bench at the high end of the ring's range at every corner: +0.17 steps at 175 MHz at tt,
-       outside CI; the other corners not yet run to the end. Core check at 205 MHz, every corner: no counter,
-       copy or sampled-word error (``make core-check``, 2026-12-21)
+     - Detector bench at the high end of the ring's range at every corner: the window ends at 171 to
+       187 MHz, as for C4. Core check at 205 MHz, every corner: no counter, copy or sampled-word error with
+       the copy register drawn as latches (``make core-check``, 2026-12-21); not rerun since the register went
+       back to flip-flops
    * - R5
      - start while en rises, or en dropped with start held: zero counts reach the divider, r = 0/0.
      - medium
@@ -76,14 +76,17 @@ rule.
    * - R8
      - CI overruns 30 minutes with 13 whole-macro conversions of 20 us.
      - medium
-     - Whole-macro benches start from the operating point with en high and start at 0.5 us; two
-       conversions share one supply run.
-     - CPU time per simulated microsecond and the CI time are recorded in the README: about 22 CPU-minutes per microsecond for the whole macro and 9 for the detector, so a conversion needs about 4 CPU-hours. The finding stands: the macro and detector benches time out in CI and their rows are pending
+     - Whole-macro benches start from the operating point with en high and start at 0.2 us; the supply
+       bench runs its two conversions side by side.
+     - CPU time and the CI time are recorded in the README: about 80 CPU-minutes a conversion and 14 a
+       detector window, and 100 minutes for the whole CI run with recorded runs sharing the machine. The
+       finding stands in part: the supply bench leaves the CI (see C2)
    * - R9
      - Count quantization up to 0.45 C with 880 steps between the references.
      - low
      - Booked as a random term of 0.34 C; N2 - N1 of at least 880 at the slowest corner.
-     - Conversion bench prints span_steps at every corner: not yet run to the end (a conversion needs about 4 CPU-hours)
+     - Conversion bench prints span_steps at every corner: 1049 at tt, 975 at ss_cold, 1175 at ff_hot
+       (CI run, 2026-12-21)
    * - R10
      - ff_hot: a 12-bit code wraps at 127.94 C, so 128 C reads -127 C.
      - medium
@@ -154,7 +157,9 @@ findings with the same columns. No limit was eased.
      - high
      - The whole-macro benches hold no initial condition. The ring stands stopped by ring_on at the operating
        point, and every logic level and bridge follows the supply that the bench applies.
-     - Supply bench at every process corner: {{S3}}
+     - Supply bench (``make supply``), each supply its own conversion from its own operating point: both
+       conversions ran to the end at tt, +0.75 C from 1.08 to 1.32 V (``signoff sim`` of the supply bench at
+       tt, 2026-12-21); ss_cold and ff_hot not yet run, the row stays pending
    * - S4
      - ff_hot: the 8x node sits at 0.430 V, where the sink cascode of the V-to-I keeps 31 mV against 168 mV;
        the same 74.2 mV reads 0.52 C apart in the two modes.
@@ -207,27 +212,33 @@ findings with the same columns. No limit was eased.
      - supply_current and model_agreement read benches of their own, 13 conversions a CI run.
      - high
      - Both rows read the conversion bench, so one run per corner serves four rows.
-     - The CI log: {{C1}}
+     - The CI log: three conversion runs (tt, ss_cold, ff_hot) serve conversion_typical, conversion and
+       supply_current (CI run, 2026-12-21)
    * - C2
      - Runs start in row order with one core each; at 79 CPU-minutes a conversion the sign-off ends near
        190 minutes.
      - high
      - At most 45 CPU-minutes a conversion, the longest rows first, the supply command's second process
        counted as a core.
-     - {{C2}}
+     - README, section 4: the conversions cost about 66 to 84 CPU-minutes, so the 45-minute line is missed
+       and the supply bench leaves the CI; the whole CI run took 100 minutes with three recorded runs
+       sharing the machine (CI run, 2026-12-21)
    * - C3
      - ngspice sets the step bound once a run, so the bound holds while the ring stands still.
      - medium
      - The bound holds all run; a time point's cost is cut by a leaner netlist and a ring that needs fewer
        Newton iterations.
-     - Conversion CPU time at tt: {{C3}}
+     - Conversion CPU time at tt: about 78 CPU-minutes for 9.9 us with the ring running 105 of 153 cycles,
+       4.4 Newton iterations a point (CI run, 2026-12-21), against about 79 estimated for the first cut
+       gated; the 43% cut per point is not reached
    * - C4
      - Inner samples cancel in a count, so a bench that compares only the final count tests two decodes a
        run, and a truth taken at the bench's clock shifts the count by 1.5 steps a ns of clock delay.
      - medium
      - The detector bench compares the running count with the ring's steps at all 33 samples of a window,
        with the truth instants taken at the samplers' clock node.
-     - Detector bench (row detector_count): {{C4}}
+     - Detector bench (row detector_count), 33 comparisons a window with the ring swept from about 50 to
+       185 MHz: {{DETREVIEW}}
    * - C5
      - start held high while en rises relaunches while the bias is still starting; the first window reads
        10% low and the result about 10 C high inside every check.

@@ -28,7 +28,40 @@ the logic starts it two cycles before each window's first sample and stops it on
                                  temp[12:0], done, error, count[13:0]
 ```
 
-{{RESULTS}}
+## 1 Results
+
+The table below gives each row of the specification that has a transistor bench, with the latest figure and
+the run that made it. All figures are from the schematic netlists of cells/ with the kit's models; nothing is
+drawn yet, so the detector row, which the specification holds on extracted transistors, is on the schematic.
+"CI run" is .ci/run on a clean clone of this configuration with an empty HOME on 2026-12-21; the other runs
+were made by the named command on the same day.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| conversion_typical | ±4.5 C at tt | +0.13 C (code 434 at 27 C), N2 - N1 = 1049 | CI run |
+| conversion | ±4.5 C at each corner | +0.13 C at tt, -0.06 C at ss_cold (-40 C, 1.08 V), +0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1049, 975 and 1175 | CI run |
+| supply_current | 200 uA at tt | 69.8 uA from start to done (47.3 uA at ss_cold, 132.5 uA at ff_hot) | CI run |
+| supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V); ss_cold and ff_hot not yet run. Pending: the bench leaves the CI (section 4) | `signoff sim benches/records.toml supply --corner tt --at temp=27`, the tt part of `make supply` |
+| detector_count | ±1 step | {{DET}} | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`; in the CI run the detector runs timed out at 20 minutes under the extra load of the recorded runs, and their minutes are now 30 |
+| ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
+| startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml startup --corner tt,ss_cold,ff_hot` |
+| startup_en_time (own row) | 10 us | 0.32 to 0.41 us, 9 points | the same run |
+| phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | CI run |
+| detector_decode (own row) | 0 errors | 0 errors in 246 windows | CI run |
+
+The model rows, the agreement row and the logic's bench and flow rows wait for their parts (signoff/pending).
+Design checks without a row of their own are make targets or benches of benches/records.toml.
+
+| Check | Limit | Figure | Run |
+|---|---|---|---|
+| Conversion at tt with the time step bound halved, against the 0.1 ns bound | 0.1 C | {{CONVERGENCE}} | `make convergence` |
+| DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.0075 mV, 3 corners, with gear integration before the benches moved to trapezoidal | `make pair-dem` |
+| Pair in the DEM reset state (unit 0 on force_a, hold and chop low), both sense nodes at a diode voltage | 0.35 to 0.95 V | sense_a 0.504 to 0.736 V, sense_b 0.430 to 0.693 V, 3 corners | `make pair-reset` |
+| Ring, counter and latch bank at 5.5 uA and at 205 MHz: counter steps, copy, sampled words | no error, no unsettled bit | 0 errors at 71 to 89 MHz and at 205 MHz, 3 corners, with the copy register drawn as latches; not rerun since the copy register went back to flip-flops | `make core-check` |
+| Ring alone on an ideal current at five points between the references | 0.3 C | 0.12 C at tt, 0.20 C at ss_cold, 1.41 C at ff_hot | `signoff sim signoff/loctherm.toml ring_check --corner tt,ss_cold,ff_hot --samples 0` |
+| Ring period after ring_on rises, within 0.05% of its steady value | 125 ns | 33 to 61 ns at 5.81 and 10.47 uA, 3 corners | `signoff sim signoff/loctherm.toml ring_restart --corner tt,ss_cold,ff_hot --samples 0` |
+| Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
+| Logic against an ideal ring: whole conversions, ring_on, en, start, stalls, bubbles, reset | no error | 2,037 checks in nine benches, 0 errors; 48 tests passed | `make test` |
 ## 2 Getting started
 
 The kit is found through PDK_ROOT (ihp-sg13g2 under it). One conversion of the whole macro at the typical
@@ -46,7 +79,44 @@ signoff/loctherm.toml, and CI (.ci/run) runs it whole on each configuration in s
 only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-{{SIMTIME}}
+## 4 Simulation time
+
+Every block is simulated as transistors with the kit's PSP and VBIC models, and the logic runs in Icarus
+through d_cosim. Every bench integrates with the trapezoidal rule and bounds its time step at 0.1 ns, except
+the start-up bench, which has no ring and takes gear. The table below gives the size of each block, since a
+time point costs about the same for every MOS of the netlist.
+
+| Block | MOS |
+|---|---|
+| bias | 14 |
+| pair (nine units of four npn13G2, 36 HBTs besides) | 163 |
+| input_switch | 28 |
+| vtoi, with its two OTAs of 27 | 86 |
+| ring | 135 |
+| coarse_counter | 130 |
+| latch_bank | 206 |
+| whole macro | 762 |
+
+The table below gives the CPU time of the benches on this machine, one thread a run.
+
+| Bench | Simulated | CPU time | Run |
+|---|---|---|---|
+| conversion (whole macro, 762 MOS) | 9.9 us, the ring running 105 of 153 cycles | about 78 CPU-minutes at tt, 66 at ss_cold, 84 at ff_hot; 103,000 time points, 4.0 to 4.8 Newton iterations a point | the conversion runs of the CI run, CPU time read off the processes while eight to eleven runs shared the eight cores |
+| supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
+| detector (ring, counter, latch bank, logic) | 3.6 us, one window | about 14 CPU-minutes | the detector runs of section 1 |
+| linearity | 5 x 0.4 us | under 10 CPU-minutes | the CI run |
+| startup, stability | 9 points each | under a minute | the CI run |
+
+A conversion costs about 80 CPU-minutes at tt, above the 45 at which the supply bench's two
+conversions a corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded
+make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
+in signoff/pending with that reason. The conversion and detector rows run in the CI, each bench with minutes
+of about 1.5 times its CPU time. The whole CI run (.ci/run on a clean clone with an empty HOME, 2026-12-21)
+took 100 minutes on 8 cores while three recorded runs shared the machine, and ended with SIGNOFF FAIL on two
+rows that are mended since: the detector runs timed out at 20 minutes, and the start-up bench read the enabled
+bias unsettled under trapezoidal integration (it now takes gear, 0.32 to 0.41 us). Its conversions alone took
+92 minutes of wall time under that load. Without the extra load the CI is expected to take about 90 minutes,
+which was not measured in a second whole run.
 ## 5 Layout of the repository
 
 | Folder | Contents |
