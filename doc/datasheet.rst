@@ -128,6 +128,9 @@ as the README gives them with the runs that made them.
    * - Supply current while converting, tt
      - 200 uA
      - 69.8 uA (47.3 uA at ss_cold, 132.5 uA at ff_hot)
+   * - Detector count against the ring's own steps, every sample of a window, with mismatch
+     - ±1 step
+     - -1 to +1 step, 48 to 202 MHz
    * - Bias start-up after a supply ramp
      - 10 us
      - 0.97 to 1.14 us

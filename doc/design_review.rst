@@ -237,8 +237,11 @@ findings with the same columns. No limit was eased.
      - medium
      - The detector bench compares the running count with the ring's steps at all 33 samples of a window,
        with the truth instants taken at the samplers' clock node.
-     - Detector bench (row detector_count), 33 comparisons a window with the ring swept from about 50 to
-       185 MHz: {{DETREVIEW}}
+     - Detector bench (row detector_count), 33 comparisons a window with the ring swept from about 48 to
+       202 MHz: -1 to +1 steps in all 15 runs (five mismatch samples at each corner), the first sample after
+       the restart off by 0 or 1 step like the others (``signoff sim benches/records.toml detector``,
+       2026-12-21). In the CI run the detector runs timed out at 20 minutes under extra load; they have 30
+       now
    * - C5
      - start held high while en rises relaunches while the bias is still starting; the first window reads
        10% low and the result about 10 C high inside every check.

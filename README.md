@@ -42,7 +42,7 @@ were made by the named command on the same day.
 | conversion | ±4.5 C at each corner | +0.13 C at tt, -0.06 C at ss_cold (-40 C, 1.08 V), +0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1049, 975 and 1175 | CI run |
 | supply_current | 200 uA at tt | 69.8 uA from start to done (47.3 uA at ss_cold, 132.5 uA at ff_hot) | CI run |
 | supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V); ss_cold and ff_hot not yet run. Pending: the bench leaves the CI (section 4) | `signoff sim benches/records.toml supply --corner tt --at temp=27`, the tt part of `make supply` |
-| detector_count | ±1 step | {{DET}} | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`; in the CI run the detector runs timed out at 20 minutes under the extra load of the recorded runs, and their minutes are now 30 |
+| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`; in the CI run the detector runs timed out at 20 minutes under the extra load of the recorded runs, and their minutes are now 30 |
 | ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
 | startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml startup --corner tt,ss_cold,ff_hot` |
 | startup_en_time (own row) | 10 us | 0.32 to 0.41 us, 9 points | the same run |
@@ -62,6 +62,7 @@ Design checks without a row of their own are make targets or benches of benches/
 | Ring period after ring_on rises, within 0.05% of its steady value | 125 ns | 33 to 61 ns at 5.81 and 10.47 uA, 3 corners | `signoff sim signoff/loctherm.toml ring_restart --corner tt,ss_cold,ff_hot --samples 0` |
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
 | Logic against an ideal ring: whole conversions, ring_on, en, start, stalls, bubbles, reset | no error | 2,037 checks in nine benches, 0 errors; 48 tests passed | `make test` |
+
 ## 2 Getting started
 
 The kit is found through PDK_ROOT (ihp-sg13g2 under it). One conversion of the whole macro at the typical
@@ -103,8 +104,8 @@ The table below gives the CPU time of the benches on this machine, one thread a 
 |---|---|---|---|
 | conversion (whole macro, 762 MOS) | 9.9 us, the ring running 105 of 153 cycles | about 78 CPU-minutes at tt, 66 at ss_cold, 84 at ff_hot; 103,000 time points, 4.0 to 4.8 Newton iterations a point | the conversion runs of the CI run, CPU time read off the processes while eight to eleven runs shared the eight cores |
 | supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
-| detector (ring, counter, latch bank, logic) | 3.6 us, one window | about 14 CPU-minutes | the detector runs of section 1 |
-| linearity | 5 x 0.4 us | under 10 CPU-minutes | the CI run |
+| detector (ring, counter, latch bank, logic) | 3.6 us, one window | about 12 CPU-minutes at ss_cold, 14 at tt, 16 at ff_hot | the detector runs of section 1 |
+| linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
 | startup, stability | 9 points each | under a minute | the CI run |
 
 A conversion costs about 80 CPU-minutes at tt, above the 45 at which the supply bench's two
