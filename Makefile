@@ -51,7 +51,9 @@ convergence: rtl
 	signoff sim $(RECORDS) conversion --corner tt > build/records/conversion-tt.txt & \
 	signoff sim $(RECORDS) conversion_fine --corner tt > build/records/conversion-fine-tt.txt & \
 	wait
-	tclsh scripts/convergence.tcl build/records/conversion-tt.txt build/records/conversion-fine-tt.txt \
+	tclsh scripts/convergence.tcl \
+	  build/signoff/loctherm-records.sim.conversion/spec/conversion/tt/run.log \
+	  build/signoff/loctherm-records.sim.conversion_fine/spec/conversion_fine/tt/run.log \
 	  | tee build/records/convergence.txt
 
 supply: rtl

@@ -138,6 +138,12 @@ and the fix that was taken. They are grouped by block.
        stopped outside its windows, a 153-cycle conversion and a leaner pair: about 76 CPU-minutes a
        conversion at tt. That is still above the 45 that would let the supply bench run in the CI, so the
        supply bench is a recorded make target.
+   * - The convergence record missed its 0.1 C: the conversion at tt read -0.125 C apart with the step bound
+       halved.
+     - N1 and N2 each moved by one step and N3 not at all. A single conversion quantizes each count to a
+       step, about 0.16 C of N1 or N2, so the record cannot resolve 0.1 C with one conversion a bound.
+     - None yet. The record stands in signoff/pending; a finer one compares the ring's frequencies at the
+       two bounds, or several conversions with their sample instants moved.
    * - With trapezoidal integration the start-up bench read 19 us for the bias enabled on a settled
        supply, at every corner, against 0.32 to 0.41 us with gear.
      - Trapezoidal integration leaves an undamped numerical error on the enabled bias, at a 10 ns and at a

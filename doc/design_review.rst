@@ -141,7 +141,10 @@ findings with the same columns. No limit was eased.
      - high
      - method=trap and chgtol=1e-13 in the simulator options, the step bounded at 0.1 ns in every bench and
        all run.
-     - Convergence record, the conversion at tt with the bound halved: {{S1}}
+     - Convergence record, the conversion at tt with the bound halved (``make convergence``): -0.125 C
+       (code 432 against 434), missed by one code; N1 and N2 moved by one step each and N3 not at all, and a
+       step of N1 or N2 is worth about 0.16 C in one conversion, so the record cannot resolve 0.1 C (the
+       CI run's conversion and conversion_fine on the same netlist, 2026-12-21). Stands in signoff/pending
    * - S2
      - Ring alone on an ideal current at five points: 1.41, 1.80 and 1.29 C off the line at tt, up to 2.41 C
        at ff_hot, because the starved source and sink idle in triode between edges.

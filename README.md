@@ -54,7 +54,7 @@ Design checks without a row of their own are make targets or benches of benches/
 
 | Check | Limit | Figure | Run |
 |---|---|---|---|
-| Conversion at tt with the time step bound halved, against the 0.1 ns bound | 0.1 C | {{CONVERGENCE}} | `make convergence` |
+| Conversion at tt with the time step bound halved, against the 0.1 ns bound | 0.1 C | -0.125 C (code 432 against 434), missed by one code: N1 and N2 moved by one step each, N3 not at all, and one step of N1 or N2 is worth about 0.16 C in a single conversion | the conversion of the CI run and `signoff sim benches/records.toml conversion_fine --corner tt` on the same netlist, compared by scripts/convergence.tcl (`make convergence` runs both) |
 | DEM average of ΔVbe against the pair's DC ΔVbe, -40 and 125 C | ±0.05 mV | -0.016 to +0.0075 mV, 3 corners, with gear integration before the benches moved to trapezoidal | `make pair-dem` |
 | Pair in the DEM reset state (unit 0 on force_a, hold and chop low), both sense nodes at a diode voltage | 0.35 to 0.95 V | sense_a 0.504 to 0.736 V, sense_b 0.430 to 0.693 V, 3 corners | `make pair-reset` |
 | Ring, counter and latch bank at 5.5 uA and at 205 MHz: counter steps, copy, sampled words | no error, no unsettled bit | 0 errors at 71 to 89 MHz and at 205 MHz, 3 corners, with the copy register drawn as latches; not rerun since the copy register went back to flip-flops | `make core-check` |
