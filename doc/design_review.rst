@@ -32,7 +32,8 @@ rule.
      - Eight unit moves per count, each break-before-make with the sense path held one half-cycle
        either side of the move; cascoded mirror chopped once at mid-count.
      - ``make pair-dem`` (benches/pair_dem.sp), DEM average against the DC ΔVbe within 0.05 mV:
-       -0.016 to +0.007 mV at every corner, -40 and 125 C (``make pair-dem``, 2026-12-21)
+       -0.015 to +0.022 mV at every corner, -40 and 125 C, with the leaner pair units and trapezoidal
+       integration (``make pair-dem``, 2026-12-21)
    * - R2
      - Every corner: two high-impedance forcing loops leave an undamped common-mode pole pair near 24 MHz.
      - high
@@ -50,9 +51,8 @@ rule.
      - high
      - Synchronous Gray counter, all bits on ph0.
      - Detector bench at the high end of the ring's range at every corner: the window ends at 171 to
-       187 MHz, as for C4. Core check at 205 MHz, every corner: no counter, copy or sampled-word error with
-       the copy register drawn as latches (``make core-check``, 2026-12-21); not rerun since the register went
-       back to flip-flops
+       187 MHz, as for C4. Core check at 204 to 205 MHz, every corner: no counter, copy or sampled-word
+       error (``make core-check``, 2026-12-21)
    * - R5
      - start while en rises, or en dropped with start held: zero counts reach the divider, r = 0/0.
      - medium
