@@ -42,7 +42,7 @@ were made by the named command on the same day.
 | conversion | ±4.5 C at each corner | +0.13 C at tt, -0.06 C at ss_cold (-40 C, 1.08 V), +0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1049, 975 and 1175 | CI run |
 | supply_current | 200 uA at tt | 69.8 uA from start to done (47.3 uA at ss_cold, 132.5 uA at ff_hot) | CI run |
 | supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V); ss_cold and ff_hot not yet run. Pending: the bench leaves the CI (section 4) | `signoff sim benches/records.toml supply --corner tt --at temp=27`, the tt part of `make supply` |
-| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`; in the CI run the detector runs timed out at 20 minutes under the extra load of the recorded runs, and their minutes are now 30 |
+| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`, and the CI run of the landing |
 | ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
 | startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml startup --corner tt,ss_cold,ff_hot` |
 | startup_en_time (own row) | 10 us | 0.32 to 0.41 us, 9 points | the same run |
@@ -112,12 +112,11 @@ A conversion costs about 80 CPU-minutes at tt, above the 45 at which the supply 
 conversions a corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded
 make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
 in signoff/pending with that reason. The conversion and detector rows run in the CI, each bench with minutes
-of about 1.5 times its CPU time. The whole CI run (.ci/run on a clean clone with an empty HOME, 2026-12-21)
-took 100 minutes on 8 cores while three recorded runs shared the machine, and ended with SIGNOFF FAIL on two
-rows that are mended since: the detector runs timed out at 20 minutes, and the start-up bench read the enabled
-bias unsettled under trapezoidal integration (it now takes gear, 0.32 to 0.41 us). Its conversions alone took
-92 minutes of wall time under that load. Without the extra load the CI is expected to take about 90 minutes,
-which was not measured in a second whole run.
+of about 1.5 times its CPU time. The CI run of the landing of 2026-12-21 (.ci/run on a clean clone with an
+empty HOME, nothing else on the machine) took 84 minutes (5018 s) on 8 cores and ended with SIGNOFF OPEN, every
+open item on the pending list. An earlier whole run that shared the machine with three recorded runs took 100
+minutes, and its detector runs timed out at 20 minutes, so the detector's minutes are now 30.
+
 ## 5 Layout of the repository
 
 | Folder | Contents |
