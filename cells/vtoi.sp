@@ -73,10 +73,14 @@ xma4   vco    ma     vss    vss  sg13_lv_nmos  w=1u      l=4u     ng=1  ad=0.3p 
 * Cascode bias and power-down
 * ======================================================================
 
-xmb1   psw1   pbias  vdd    vdd  sg13_lv_pmos  w=2u      l=2u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ pbias unit copy, 1 uA
-xms1   vcs    en_on  psw1   vss  sg13_lv_nmos  w=1u      l=0.13u  ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ enable, an NMOS because vcs sits low
-xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half of xmsc at half its current
-xmb3   rcs    vcs    vss    vss  sg13_lv_nmos  w=0.5u    l=8u     ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ triode, keeps the sinks saturated down to ss, -40 C
+* The cascode gate is set from a copy of the sink current, through a dense
+* diode on a copy of the sink's source drop. The sink drain then sits about
+* one saturation voltage above its source at every corner, which keeps the
+* cascode saturated down to a bottom node of 0.40 V at ff, 125 C.
+xmcp   vcs    gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=8u     ng=1  ad=0.225p  as=0.225p  pd=2.1u  ps=2.1u   $ xmdrv at twice its length, a quarter of the sink current
+xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=1.2u    l=8u     ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ 11 times the density of xmsc, sets the sink drain
+xrc1   rcs    rc     vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, first half
+xrc2   rc     vss    vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, second half
 
 * off state
 xms2   vcs    en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ sink cascode off
