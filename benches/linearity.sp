@@ -17,8 +17,8 @@ vsupply  vdd  0  {vdd}
 ven      en   0  {vdd}
 xbias    vdd  0  en  pbias  nbias  bias
 
-vinp     inp_src  0  0.640
-vinn     inn_src  0  0.600
+vinp     inp_src  0  0.540
+vinn     inn_src  0  0.500
 rinp     inp_src  inp  1k
 rinn     inn_src  inn  1k
 
@@ -48,7 +48,7 @@ let inputs_mv = vector(5) * 8 + 40
 let frequency = vector(5)
 let k = 0
 while k < 5
-  let vinp_value = 0.600 + inputs_mv[k] * 1e-3
+  let vinp_value = 0.500 + inputs_mv[k] * 1e-3
   alter vinp dc = vinp_value
   tran 0.1n 0.4u 0 0.1n
   let threshold = v(vdd)[0] / 2

@@ -14,9 +14,9 @@
 vclock  clock_src 0 pulse(0 {logic_high} 20n 200p 200p 31.05n 62.5n)
 rclock  clock_src clk_ref 50
 
-vcm     cm_src 0 0.600
-vlo     lo_src 0 0.640
-vhi     hi_src 0 0.672
+vcm     cm_src 0 0.500
+vlo     lo_src 0 0.540
+vhi     hi_src 0 0.572
 rcm     cm_src ref_cm 100
 rlo     lo_src ref_lo 100
 rhi     hi_src ref_hi 100

@@ -14,8 +14,8 @@ ven      en   0  {vdd}
 xbias    vdd  0  en  pbias  nbias  bias
 
 * A 55 mV input on the reference common mode, stepped up by 50 mV at 2 us
-vinp     inp_src  0  pwl(0 0.655 2u 0.655 2.005u 0.705)
-vinn     inn_src  0  pwl(0 0.600 2u 0.600 2.005u 0.650)
+vinp     inp_src  0  pwl(0 0.555 2u 0.555 2.005u 0.605)
+vinn     inn_src  0  pwl(0 0.500 2u 0.500 2.005u 0.550)
 rinp     inp_src  inp  1k
 rinn     inn_src  inn  1k
 

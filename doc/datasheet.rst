@@ -43,7 +43,7 @@ The macro has the pins listed below.
      - Starts a conversion while en is high; held high, conversions follow back to back
    * - ref_lo, ref_hi, ref_cm
      - analog in
-     - References, ref_lo = ref_cm + 40.0 mV, ref_hi = ref_cm + 72.0 mV, ref_cm = 0.60 V
+     - References, ref_lo = ref_cm + 40.0 mV, ref_hi = ref_cm + 72.0 mV, ref_cm = 0.50 V
    * - temp[12:0]
      - out
      - Temperature, two's complement, 1/16 C per step, never clipped

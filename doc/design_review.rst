@@ -167,9 +167,14 @@ findings with the same columns. No limit was eased.
      - ff_hot: the 8x node sits at 0.430 V, where the sink cascode of the V-to-I keeps 31 mV against 168 mV;
        the same 74.2 mV reads 0.52 C apart in the two modes.
      - medium
-     - Cascode bias with 50 mV of margin down to 0.40 V, ref_cm placed so the change stays within 0.3 C.
-     - V-to-I bench at the same input in both modes, every corner: not yet run (taken with the corners and
-       mismatch).
+     - The sink cascode gate is set from a quarter of the sink current through a dense diode on a copy of
+       the sink's source drop, which holds the sink drain about one saturation voltage above its source at
+       every corner. ref_cm moved from 0.60 to 0.50 V.
+     - V-to-I bench (benches/vtoi.sp), rows vtoi_cascode_margin and vtoi_mode_change: cascode margin 64 mV
+       at 0.40 V at ff_hot (-154 mV before), mode change -0.04, -0.003 and +0.15 C at tt, ss_cold and
+       ff_hot (+0.50 C at ff_hot before). With mismatch (vtoi_mode_change_mismatch, five samples) the
+       change spreads by 0.32, 0.96 and 0.17 C (1 sigma), worst -0.50, +1.43 and +0.45 C against 0.5 C,
+       missed at tt and ss_cold (``signoff sim`` of the vtoi bench, 2026-12-21)
    * - S5
      - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
@@ -189,8 +194,11 @@ findings with the same columns. No limit was eased.
      - ss_cold: the top PMOS of the V-to-I needs 0.22 to 0.28 V, so the top node stops near 0.80 V against
        the 0.93 V of the input range.
      - low
-     - A wider top source or another loop.
-     - V-to-I bench at 0.93 V at ss_cold: not yet run (taken with the corners and mismatch).
+     - None needed. The top source works in triode with its gate 0.2 V above the OTA's floor, so the top
+       node is forced to 0.93 V at ss_cold and the source is left as it was.
+     - V-to-I bench (benches/vtoi.sp), row vtoi_top_range: the top error moves by -0.026 mV from 0.55 to
+       0.93 V at ss_cold, and by -8.2 mV with a top source of a quarter of the size (``signoff sim`` of the
+       vtoi bench, 2026-12-21)
    * - S8
      - en low for a few cycles inside a count cuts it short, the ratio stays inside the solver's checks, and
        done pulses with a temperature tens of degrees off and error low.
