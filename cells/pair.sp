@@ -55,30 +55,35 @@ xm_sbp         unit             gate_b           select_b         vdd  sg13_lv_p
 * Cascoded mirror
 * ======================================================================
 
-* Reference: the drop across xr_casc sets the mirror devices' drain
-* voltage, so the cascodes need no bias branch of their own.
-xm_sink      cascode_gate     nbias            vss              vss  sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ NMOS unit of the bias, about 1.3 uA
-xr_casc      mirror_gate      cascode_gate     vss              rppd w=0.5u l=300u  $ I*R, 0.15 V across the mirror devices at tt
-xm_ref0      mirror_ref       mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ mirror unit, weak inversion for headroom
-xm_ref1      mirror_ref       mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ mirror unit, weak inversion for headroom
-xm_refc0     mirror_gate      cascode_gate     mirror_ref       vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ cascode unit, same density as the outputs
-xm_refc1     mirror_gate      cascode_gate     mirror_ref       vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ cascode unit, same density as the outputs
+* The units run long and in strong inversion for a low threshold spread per
+* unit of current. The reference is a plain diode, since only the ratio of
+* the two outputs reaches the pair, and the cascodes have a bias branch of
+* their own.
+
+* reference
+xm_sink      mirror_gate      nbias            vss              vss  sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ NMOS unit of the bias, about 1.2 uA
+xm_ref0      mirror_gate      mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ mirror unit, long for low spread per unit current
+xm_ref1      mirror_gate      mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ mirror unit, long for low spread per unit current
+
+* cascode bias
+xm_cb_sink   cascode_gate     nbias            vss              vss  sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ half the unit's density, about 0.7 uA
+xm_cb        cascode_gate     cascode_gate     vdd              vdd  sg13_lv_pmos w=1u l=5.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ length balances mirror and cascode margins at ss_cold
 
 * output a
-xm_oa0       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_oa1       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_oa2       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_oac0      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
-xm_oac1      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
-xm_oac2      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
+xm_oa0       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_oa1       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_oa2       drain_a          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_oac0      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
+xm_oac1      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
+xm_oac2      out_a            cascode_gate     drain_a          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
 
 * output b
-xm_ob0       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_ob1       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_ob2       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=16u l=2u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u  $ separate units average their mismatch
-xm_obc0      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
-xm_obc1      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
-xm_obc2      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 3 units, 1.5x the reference
+xm_ob0       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_ob1       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_ob2       drain_b          mirror_gate      vdd              vdd  sg13_lv_pmos w=10u l=14u ng=1 ad=3p as=3p pd=20.6u ps=20.6u  $ separate units average their mismatch
+xm_obc0      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
+xm_obc1      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
+xm_obc2      out_b            cascode_gate     drain_b          vdd  sg13_lv_pmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ wide, weak inversion for headroom
 
 * ======================================================================
 * Chop
