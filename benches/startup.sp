@@ -16,8 +16,9 @@ vramp        ramp_src   0        pwl(0 0 1u {vdd})
 rramp        ramp_src   vdd_r    10
 xbias_r      vdd_r      0        vdd_r  pbias_r nbias_r bias
 
-* loads: pair mirror reference, OTA tails and folds
+* loads: pair mirror reference and cascode bias, OTA tails and folds
 xload_pn_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xload_pc_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xload_on_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=2u ng=1 m=8 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xload_op_r   0          pbias_r  vdd_r  vdd_r  sg13_lv_pmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
@@ -37,8 +38,9 @@ ven          en_src     0        pwl(0 0 1u 0 1.0001u {vdd})
 ren          en_src     en_e     1k
 xbias_e      vdd_e      0        en_e   pbias_e nbias_e bias
 
-* loads: pair mirror reference, OTA tails and folds
+* loads: pair mirror reference and cascode bias, OTA tails and folds
 xload_pn_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xload_pc_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xload_on_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=2u ng=1 m=8 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xload_op_e   0          pbias_e  vdd_e  vdd_e  sg13_lv_pmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
