@@ -221,3 +221,58 @@ Two failures met on the way are kept with their fixes.
      - The longer source and sink slowed the ring.
      - Source and sink widened to 0.44 times the control current at the same current density; the span is
        48.7 MHz at ss_cold (N2 - N1 of about 974).
+
+1.6 V-to-I
+----------
+
+The failures below were met while the V-to-I was closed at every corner (benches/vtoi.sp, ``signoff sim``
+at tt, ss_cold and ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sink cascode sat 154 mV into triode with the negative input at 0.40 V at ff_hot, and the same
+       74.2 mV read 0.50 C apart in the two modes.
+     - Its gate was set by the bias current through a triode device, and the bias current rises 2.8 times
+       from ss_cold to ff_hot, so the sink drain rose to 0.38 V. A resistor or a low-density diode on the
+       bias current was as steep (2.3 to 2.7 times).
+     - The gate is set by a quarter of the sink current through a dense diode on a copy of the sink's
+       source drop, so the sink drain sits about one saturation voltage above its source (0.117, 0.147 and
+       0.18 V at ss_cold, tt and ff_hot). The margin is 64 mV at 0.40 V at ff_hot.
+   * - With the cascode saturated the mode change was still 0.44 C at ff_hot.
+     - The OTAs' offset moves by about 0.6 mV/V of input common mode at ff, and the 8x node sits 0.17 V
+       below ref_cm.
+     - ref_cm moved from 0.60 to 0.50 V: +0.15 C at ff_hot and at most 0.04 C elsewhere.
+   * - The first runs of the V-to-I bench printed nothing.
+     - Vectors made with ``let`` belong to each operating point's own plot and are gone after the next one,
+       and a failed operating point leaves the last plot in place.
+     - Results are held in the constant plot and each operating point is checked against its own inputs.
+
+1.7 Pair mirror
+---------------
+
+The mirror units moved from weak inversion (16/2 um) to 10/14 um, at a gm/Id of about 12 at tt, 17 at
+ss_cold and 8 at ff_hot, so the unchopped ratio spreads by 0.26 to 0.37% (1 sigma) against 0.78 to 1.04%
+before (benches/pair_mirror.sp, 20 samples a corner). Three failures were met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The reference cascode could not keep 50 mV of margin at ff_hot with strong-inversion units.
+     - With the mirror gate on the cascode drain, the cascode keeps only the unit's source-gate voltage
+       less its drain voltage, about 0.24 V at ff_hot, under its 0.14 V saturation voltage and two margins.
+     - The reference is a plain diode without a cascode. Only the ratio of the outputs reaches the pair.
+   * - With a 1/8 um NMOS as the cascode-bias sink the output cascode kept 12 mV at ss_cold.
+     - Its 0.4 uA followed temperature too weakly, so the diode held the mirror drain too high when cold.
+     - A 1/4 um sink and a 1/5.5 um PMOS diode: 64 and 67 mV of margin at ss_cold.
+   * - A 2/8 um sink, chosen to cut the bias branch's own spread, left 51 mV at ff_hot.
+     - Its current followed temperature less well than the 1 um wide unit of the bias.
+     - Back to the 1/4 um sink, which has the width of the bias unit.
