@@ -179,9 +179,14 @@ findings with the same columns. No limit was eased.
      - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
      - medium
-     - Strong-inversion mirror units and a cascode bias of their own.
-     - Pair bench with mismatch samples, mirror ratio with and without chop: not yet run (taken with the
-       corners and mismatch).
+     - Mirror units of 10/14 um (gm/Id 8 to 17) with the reference as a plain diode, and the output
+       cascodes biased by a diode of their own on an NMOS unit of the bias.
+     - Pair bench (benches/pair_mirror.sp), row mirror_ratio, 20 samples a corner: unchopped ratio 0.26,
+       0.37 and 0.19% (1 sigma) at tt, ss_cold and ff_hot against 0.5%, chopped residual 0.0008 to
+       0.0023%; mirror margin at least 52 mV over the samples; cascode margin 67 mV at ss_cold nominally
+       but 45.6 mV in the worst of 20 samples, because the bias current spreads by 14% (``signoff sim``
+       of pair_mirror, 2026-12-21). The ΔVbe of all nine static configurations is printed for review row
+       R7
    * - S6
      - With every select low in reset, sense_a sits at 0.48 V set by leakage.
      - low
