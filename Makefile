@@ -22,9 +22,9 @@ build/rtl/loctherm_logic.vvp: rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.sv
 	iverilog -g2012 -Irtl -o $@ rtl/loctherm_cosim.sv $(RTL)
 
 # The detector bench reads the running window count through its own wrapper
-build/rtl/detector_probe.vvp: benches/detector_probe.sv $(RTL) rtl/loctherm_curve.svh
+build/rtl/detector_probe.vvp: benches/detector_probe.sv rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Irtl -o $@ benches/detector_probe.sv $(RTL)
+	iverilog -g2012 -Irtl -o $@ benches/detector_probe.sv rtl/loctherm_cosim.sv $(RTL)
 
 # ======================================================================
 # Solver curve from the pair
