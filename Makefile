@@ -2,12 +2,14 @@
 # Makefile    builds, simulates and signs off the sensor
 # ----------------------------------------------------------------------
 
-CONFIG  := signoff/loctherm.toml
-RECORDS := benches/records.toml
-RTL     := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
-CORNERS := tt ss_cold ff_hot
+CONFIG          := signoff/loctherm.toml
+RECORDS         := benches/records.toml
+RTL             := rtl/loctherm_logic.sv rtl/loctherm_detector.sv rtl/loctherm_dem.sv rtl/loctherm_solver.sv
+CORNERS         := tt ss_cold ff_hot
+CROSSED         := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_fast_passives,ff_hot_low_slow_passives,ss_hot_high,ff_cold_low
 
-.PHONY: all rtl curve check-curve convert convergence supply pair-dem pair-reset core-check signoff test clean
+.PHONY: all rtl curve check-curve convert convergence supply pair-dem pair-reset core-check crossed signoff test clean
 
 all: rtl
 
@@ -75,6 +77,20 @@ pair-reset:
 core-check:
 	mkdir -p build/records
 	signoff sim $(RECORDS) core_check --corner tt,ss_cold,ff_hot | tee build/records/core-check.txt
+
+# Each block's shortest bench at the crossed corners. The start-up and
+# stability rows name their own temperatures, so those benches are held to
+# the crossing's temperature one corner at a time.
+crossed: rtl
+	mkdir -p build/records
+	( for crossing in ss_cold_fast_passives:-40 ff_hot_low_slow_passives:125 ss_hot_high:125 ff_cold_low:-40; do \
+	    for bench in startup stability; do \
+	      signoff sim $(CROSSED) $$bench --corner $${crossing%:*} --at temp=$${crossing#*:} --samples 0 || exit 1; \
+	    done; \
+	  done; \
+	  for bench in vtoi pair_mirror ring_check detector; do \
+	    signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 || exit 1; \
+	  done ) | tee build/records/crossed.txt
 
 signoff: rtl
 	signoff run $(CONFIG)
