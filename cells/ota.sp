@@ -40,17 +40,24 @@ xmb8   rcp    vcp    vdd    vdd  sg13_lv_pmos  w=0.5u    l=1u     ng=1  ad=0.15p
 * ======================================================================
 
 * input pair and tail
-xm1    tail   nl     vss    vss  sg13_lv_nmos  w=16u     l=8u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 2 uA, saturated down to 0.45 V input
-xm2    fl     inp    tail   vss  sg13_lv_nmos  w=4u      l=0.5u   ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ weak inversion, low common mode
-xm3    fr     inn    tail   vss  sg13_lv_nmos  w=4u      l=0.5u   ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ weak inversion, low common mode
+* The tail is a self-cascode. Its wide upper half holds the drain of xm1
+* near 3 UT at every common mode, because the kit's NMOS output resistance
+* barely grows with length and a plain tail lets its current, and with it
+* the pair's gm, move by 17% over the input range. That scales every
+* offset that the fold and the sinks add, so the offset would follow the
+* input common mode.
+xm1    td     nl     vss    vss  sg13_lv_nmos  w=16u     l=8u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1.8 uA, same density as the nl diode
+xm1c   tail   nl     td     vss  sg13_lv_nmos  w=64u     l=1u     ng=4  ad=19.2p   as=19.2p   pd=129u  ps=129u   $ 32 times the density of xm1, weak inversion
+xm2    fl     inp    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
+xm3    fr     inn    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
 
 * PMOS mirror on the folding nodes
 * The mirror sits on the PMOS side because the NMOS threshold at ff and
 * 125 C is too low to keep a cascoded NMOS mirror saturated. The output
 * branches carry a third of the folding current, which buys gain from the
 * weak NMOS output resistance of this kit.
-xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=2u      l=0.5u   ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1.5 uA, low density for a high output ceiling
-xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=2u      l=0.5u   ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1.5 uA, matches xm4
+xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1.3 uA, low density for a high output ceiling, large for matching
+xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1.3 uA, matches xm4
 xm6    mir    vcp    fl     vdd  sg13_lv_pmos  w=1u      l=0.5u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.5 uA, small for a high folding pole
 xm7    out    vcp    fr     vdd  sg13_lv_pmos  w=1u      l=0.5u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.5 uA, small for a high folding pole
 
