@@ -47,7 +47,7 @@ xmb8   rcp    vcp    vdd    vdd  sg13_lv_pmos  w=0.5u    l=1u     ng=1  ad=0.15p
 * offset that the fold and the sinks add, so the offset would follow the
 * input common mode.
 xm1    td     nl     vss    vss  sg13_lv_nmos  w=16u     l=8u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1.8 uA, same density as the nl diode
-xm1c   tail   nl     td     vss  sg13_lv_nmos  w=64u     l=1u     ng=4  ad=19.2p   as=19.2p   pd=129u  ps=129u   $ 32 times the density of xm1, weak inversion
+xm1c   tail   nl     td     vss  sg13_lv_nmos  w=64u     l=1u     ng=4  ad=19.2p   as=19.2p   pd=129u  ps=129u   $ a 32nd of the density of xm1, weak inversion
 xm2    fl     inp    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
 xm3    fr     inn    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
 
