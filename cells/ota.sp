@@ -26,45 +26,50 @@ xms2   nl     en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p
 * NMOS cascode gate vcn
 xmb3   psw3   pbias  vdd    vdd  sg13_lv_pmos  w=2u      l=2u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ pbias unit copy, 1 uA
 xms3   vcn    en_on  psw3   vss  sg13_lv_nmos  w=1u      l=0.13u  ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ enable, an NMOS because vcn sits low
-xmb4   vcn    vcn    rcn    vss  sg13_lv_nmos  w=8u      l=4u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ twice xm9 at twice its current
+xmb4   vcn    vcn    rcn    vss  sg13_lv_nmos  w=8u      l=4u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ half the density of xm9, sinks 15 mV into saturation
 xmb5   rcn    vcn    vss    vss  sg13_lv_nmos  w=0.5u    l=3u     ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ triode, keeps the sinks just in saturation
 xms4   vcn    en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ off: vcn at vss
 
 * PMOS cascode gate vcp
 xmb6   vcp    nl     vss    vss  sg13_lv_nmos  w=8u      l=8u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ 1 uA from nl
-xmb7   vcp    vcp    rcp    vdd  sg13_lv_pmos  w=2u      l=0.5u   ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ twice xm7 at twice its current
+xmb7   vcp    vcp    rcp    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half the density of xm7
 xmb8   rcp    vcp    vdd    vdd  sg13_lv_pmos  w=0.5u    l=1u     ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ triode, puts xm4 and xm5 just into saturation
+
+* tail cascode gate vct
+xmb9   psw9   pbias  vdd    vdd  sg13_lv_pmos  w=2u      l=2u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ pbias unit copy, 1 uA
+xms5   vct    en_on  psw9   vss  sg13_lv_nmos  w=1u      l=0.13u  ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ enable, an NMOS because vct sits low
+xmb10  vct    vct    rct    vss  sg13_lv_nmos  w=16u     l=2u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ half of xm1c at half its current
+xmb11  rct    vct    vss    vss  sg13_lv_nmos  w=1.5u    l=3u     ng=1  ad=0.45p   as=0.45p   pd=3.6u  ps=3.6u   $ triode, holds xm1 about 10 mV into saturation
+xms6   vct    en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ off: vct at vss
 
 * ======================================================================
 * Signal path
 * ======================================================================
 
 * input pair and tail
-* The tail is a self-cascode. Its wide upper half holds the drain of xm1
-* near 3 UT at every common mode, because the kit's NMOS output resistance
-* barely grows with length and a plain tail lets its current, and with it
-* the pair's gm, move by 17% over the input range. That scales every
-* offset that the fold and the sinks add, so the offset would follow the
-* input common mode.
-xm1    td     nl     vss    vss  sg13_lv_nmos  w=16u     l=8u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1.8 uA, same density as the nl diode
-xm1c   tail   nl     td     vss  sg13_lv_nmos  w=64u     l=1u     ng=4  ad=19.2p   as=19.2p   pd=129u  ps=129u   $ a 32nd of the density of xm1, weak inversion
+* The tail is cascoded from its own gate bias, because the kit's NMOS
+* output resistance barely grows with length. A plain tail lets its
+* current, and with it the pair's gm and every offset that the fold and
+* the sinks add, move by up to 24% over the input range.
+xm1    td     nl     vss    vss  sg13_lv_nmos  w=16u     l=8u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1.9 uA, same density as the nl diode
+xm1c   tail   vct    td     vss  sg13_lv_nmos  w=32u     l=2u     ng=4  ad=9.6p    as=9.6p    pd=64.6u ps=64.6u  $ weak inversion, low saturation voltage
 xm2    fl     inp    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
 xm3    fr     inn    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ weak inversion, low Vgs for tail headroom
 
 * PMOS mirror on the folding nodes
 * The mirror sits on the PMOS side because the NMOS threshold at ff and
 * 125 C is too low to keep a cascoded NMOS mirror saturated. The output
-* branches carry a third of the folding current, which buys gain from the
-* weak NMOS output resistance of this kit.
-xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1.3 uA, low density for a high output ceiling, large for matching
-xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1.3 uA, matches xm4
-xm6    mir    vcp    fl     vdd  sg13_lv_pmos  w=1u      l=0.5u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.5 uA, small for a high folding pole
-xm7    out    vcp    fr     vdd  sg13_lv_pmos  w=1u      l=0.5u   ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ 0.5 uA, small for a high folding pole
+* branches carry half of the folding current. A smaller share buys gain
+* but lowers the folding pole toward the top loop's crossover.
+xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 2 uA, low density for a high output ceiling
+xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 2 uA, matches xm4
+xm6    mir    vcp    fl     vdd  sg13_lv_pmos  w=2u      l=1u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1 uA, large because its offset reaches the input
+xm7    out    vcp    fr     vdd  sg13_lv_pmos  w=2u      l=1u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1 uA, matches xm6
 
 * NMOS cascoded sinks
-xm8    mir    vcn    snl    vss  sg13_lv_nmos  w=4u      l=4u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 0.5 uA, long for output resistance
-xm9    out    vcn    snr    vss  sg13_lv_nmos  w=4u      l=4u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 0.5 uA, long for output resistance
-xm10   snl    nl     vss    vss  sg13_lv_nmos  w=4u      l=8u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half the nl diode, 0.5 uA
-xm11   snr    nl     vss    vss  sg13_lv_nmos  w=4u      l=8u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half the nl diode, 0.5 uA
+xm8    mir    vcn    snl    vss  sg13_lv_nmos  w=4u      l=4u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1 uA, long for output resistance
+xm9    out    vcn    snr    vss  sg13_lv_nmos  w=4u      l=4u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1 uA, long for output resistance
+xm10   snl    nl     vss    vss  sg13_lv_nmos  w=8u      l=8u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ as the nl diode, 1 uA for a high folding pole
+xm11   snr    nl     vss    vss  sg13_lv_nmos  w=8u      l=8u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ as the nl diode, 1 uA for a high folding pole
 
 .ends ota

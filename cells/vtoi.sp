@@ -20,11 +20,11 @@ xmd2p  en_on  en_b   vdd    vdd  sg13_lv_pmos  w=1.2u    l=0.13u  ng=1  ad=0.36p
 * top loop holds the resistor top at inp
 xotop  vdd  vss  en_on  pbias  nbias  top  inp  gtop  ota
 xmtop  top    gtop   vdd    vdd  sg13_lv_pmos  w=1.5u    l=4u     ng=1  ad=0.45p   as=0.45p   pd=3.6u  ps=3.6u   $ moderate inversion keeps its gate inside the OTA output range
-xctop  gtop   vdd                cap_cmim      w=6u      l=6u                                                    $ 55 fF, top crossover near 10 MHz
+xctop  gtop   vdd                cap_cmim      w=9u      l=9u                                                    $ 120 fF, top crossover 5 to 9 MHz
 
 * resistor and bottom node
 xr     top    bot    vss         rppd          w=1u      l=106u                                                  $ 27.5 kohm, 2 uA at 55 mV
-xcbot  bot    vss                cap_cmim      w=44u     l=44u                                                   $ 2.9 pF, damps the common mode of the two loops
+xcbot  bot    vss                cap_cmim      w=48u     l=48u                                                   $ 3.4 pF, damps the common mode of the two loops
 
 * bottom loop holds the resistor bottom at inn
 * The OTA drives a PMOS into a degenerated diode that mirrors to the sink,
@@ -36,7 +36,7 @@ xmdrv  gbot   gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=4u     ng=1  ad=0.225
 xmdio  gbot   gbot   sdio   vss  sg13_lv_nmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half of the sink, 1 uA
 xrdio1 sdio   rdio   vss         rppd          w=2u      l=106u                                                  $ twice the sink resistor, first half
 xrdio2 rdio   vss    vss         rppd          w=2u      l=106u                                                  $ twice the sink resistor, second half
-xmsc   bot    vcs    sd     vss  sg13_lv_nmos  w=8u      l=1u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ sink cascode, like the sink
+xmsc   bot    vcs    sd     vss  sg13_lv_nmos  w=32u     l=2u     ng=2  ad=9.6p    as=9.6p    pd=64.6u ps=64.6u  $ sink cascode, wide and long for a steady sink drain
 xms    sd     gbot   ss     vss  sg13_lv_nmos  w=8u      l=1u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ sink, 1/8 unit density for a low saturation voltage
 xrs    ss     vss    vss         rppd          w=2u      l=106u                                                  $ half the main resistor, output ratio set by rppd matching
 
@@ -76,9 +76,11 @@ xma4   vco    ma     vss    vss  sg13_lv_nmos  w=1u      l=4u     ng=1  ad=0.3p 
 * The cascode gate is set from a copy of the sink current, through a dense
 * diode on a copy of the sink's source drop. The sink drain then sits about
 * one saturation voltage above its source at every corner, which keeps the
-* cascode saturated down to a bottom node of 0.40 V at ff, 125 C.
+* cascode saturated down to a bottom node of 0.40 V at ff, 125 C. The sink
+* must not sit in its knee at -40 C, because the sink drain moves by a few
+* millivolts between the two modes and the copy ratio would follow it.
 xmcp   vcs    gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=8u     ng=1  ad=0.225p  as=0.225p  pd=2.1u  ps=2.1u   $ xmdrv at twice its length, a quarter of the sink current
-xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=1.2u    l=8u     ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ 11 times the density of xmsc, sets the sink drain
+xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=1.9u    l=8u     ng=1  ad=0.57p   as=0.57p   pd=4.4u  ps=4.4u   $ 17 times the density of xmsc, sets the sink drain
 xrc1   rcs    rc     vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, first half
 xrc2   rc     vss    vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, second half
 
