@@ -19,7 +19,7 @@ xmd2p  en_on  en_b   vdd    vdd  sg13_lv_pmos  w=1.2u    l=0.13u  ng=1  ad=0.36p
 
 * top loop holds the resistor top at inp
 xotop  vdd  vss  en_on  pbias  nbias  top  inp  gtop  ota
-xmtop  top    gtop   vdd    vdd  sg13_lv_pmos  w=1.5u    l=4u     ng=1  ad=0.45p   as=0.45p   pd=3.6u  ps=3.6u   $ moderate inversion keeps its gate inside the OTA output range
+xmtop  top    gtop   vdd    vdd  sg13_lv_pmos  w=3u      l=4u     ng=1  ad=0.9p    as=0.9p    pd=6.6u  ps=6.6u   $ forces 0.93 V with its gate above the OTA's floor at ff, 125 C, 1.08 V
 xctop  gtop   vdd                cap_cmim      w=9u      l=9u                                                    $ 120 fF, top crossover 5 to 9 MHz
 
 * resistor and bottom node
@@ -32,7 +32,7 @@ xcbot  bot    vss                cap_cmim      w=48u     l=48u                  
 * sink gate directly would put the OTA output below its floor at ff, 125 C.
 xobot  vdd  vss  en_on  pbias  nbias  inn  bot  gdrv  ota
 xcbg   gdrv   vdd                cap_cmim      w=31u     l=31u                                                   $ 1.4 pF, bottom crossover near 1 MHz
-xmdrv  gbot   gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=4u     ng=1  ad=0.225p  as=0.225p  pd=2.1u  ps=2.1u   $ half of xmtop at half its current
+xmdrv  gbot   gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=4u     ng=1  ad=0.225p  as=0.225p  pd=2.1u  ps=2.1u   $ its gate in the OTA output range at 1 uA
 xmdio  gbot   gbot   sdio   vss  sg13_lv_nmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half of the sink, 1 uA
 xrdio1 sdio   rdio   vss         rppd          w=2u      l=106u                                                  $ twice the sink resistor, first half
 xrdio2 rdio   vss    vss         rppd          w=2u      l=106u                                                  $ twice the sink resistor, second half
