@@ -276,3 +276,61 @@ before (benches/pair_mirror.sp, 20 samples a corner). Three failures were met on
    * - A 2/8 um sink, chosen to cut the bias branch's own spread, left 51 mV at ff_hot.
      - Its current followed temperature less well than the 1 um wide unit of the bias.
      - Back to the 1/4 um sink, which has the width of the bias unit.
+
+1.8 OTA
+-------
+
+The row vtoi_mode_change_mismatch holds the V-to-I's offset change between its two modes, with mismatch, within
+0.5 C (the error budget's 0.3 C systematic and 0.2 C random lines). The attempts below were each run with the
+vtoi bench at tt, ss_cold and ff_hot with five fixed-seed samples, and with the stability bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause of the miss
+   * - 1, first OTA (input pair 4/0.5 um, fold PMOS 2/0.5 um, a plain 16/8 um tail) with ref_cm at 0.50 V.
+     - 1 sigma 0.32, 0.96 and 0.17 C; worst -0.50, +1.43 and +0.45 C, missed at tt and ss_cold.
+     - The tail current rises with the input common mode from 0.43 to 0.93 V (+17% at tt, +24% at
+       ss_cold), because the kit's NMOS output resistance barely grows with length (a 64/32 um device still
+       moves 9%). The pair's gm follows, and every offset of the fold and cascodes divided by it moves too.
+   * - 2, self-cascoded tail, input pair 8/0.5 um, fold PMOS 4/1 um (8/2 um with 2/1 um cascodes was tried
+       first and met the row, but left 35.6 deg of phase margin).
+     - Worst -0.218, -0.529 and +0.375 C, missed at ss_cold (0.31 C sigma on 20 samples); phase margin
+       55.1 deg.
+     - The self-cascode still let the tail current move 3 to 7%, and the larger fold mirror put its pole
+       near the top crossover.
+   * - 3, tail cascode with its own gate bias, PMOS cascodes 2/1 um, sinks at 1 uA, the top crossover
+       lowered to 5 to 9 MHz (xctop 120 fF, xcbot 3.4 pF), and the V-to-I's sink saturated at -40 C.
+     - Met: 20 samples a corner, 1 sigma 0.065, 0.124 and 0.059 C, worst -0.251 C; phase margin 61.1 deg
+       and more.
+     - The tail current moves 0.6 to 0.8% over the range. With the tail flat, the PMOS cascodes dominated
+       through the fold devices' low output resistance (0.20 mV/V at ss_cold), and 2/1 um cascodes brought
+       one OTA to about 0.06 mV/V at every corner.
+
+Other failures were met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A self-cascode of 32/1 um cut the tail current by 16 to 25%.
+     - The lower device sat at only two thermal voltages of drain-source voltage.
+     - 64/1 um in the self-cascode; the tail cascode with its own gate replaced it in the third attempt.
+   * - One sample at ss_cold left its operating point ("timestep too small") in the second attempt.
+     - Singular-matrix warnings at the self-cascode, whose gate shared nl with the tail.
+     - Gone with the self-cascode; 60 samples of the third attempt all converged.
+   * - The worst ss_cold sample was half OTA and half V-to-I sink.
+     - The sink sat 18 mV below saturation at -40 C, so its drain moved 4 mV between modes and the copy
+       ratio by 0.083%.
+     - Sink cascode 32/2 um and its bias diode 1.9/8 um: the sink saturated at -40 C and 52 mV of cascode
+       margin at ff_hot.
+   * - At ff, 125 C and 1.08 V with slow resistors (a crossed corner) the top error moved by 1.71 mV from
+       0.55 to 0.93 V.
+     - The 1.5/4 um top source, in triode with 0.15 V across it, drove the OTA's output into its floor.
+     - Top source 3/4 um: -0.28 mV there, and the phase margin still 59 deg or more.
