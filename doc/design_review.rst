@@ -169,12 +169,14 @@ findings with the same columns. No limit was eased.
      - medium
      - The sink cascode gate is set from a quarter of the sink current through a dense diode on a copy of
        the sink's source drop, which holds the sink drain about one saturation voltage above its source at
-       every corner. ref_cm moved from 0.60 to 0.50 V.
-     - V-to-I bench (benches/vtoi.sp), rows vtoi_cascode_margin and vtoi_mode_change: cascode margin 64 mV
-       at 0.40 V at ff_hot (-154 mV before), mode change -0.04, -0.003 and +0.15 C at tt, ss_cold and
-       ff_hot (+0.50 C at ff_hot before). With mismatch (vtoi_mode_change_mismatch, five samples) the
-       change spreads by 0.32, 0.96 and 0.17 C (1 sigma), worst -0.50, +1.43 and +0.45 C against 0.5 C,
-       missed at tt and ss_cold (``signoff sim`` of the vtoi bench, 2026-12-21)
+       every corner. ref_cm moved from 0.60 to 0.50 V. The mismatch part of the change needed the OTA's
+       tail cascoded from its own gate bias and larger PMOS cascodes (design notes, section 1.8).
+     - V-to-I bench (benches/vtoi.sp), rows vtoi_cascode_margin, vtoi_mode_change and
+       vtoi_mode_change_mismatch: cascode margin 51.9 mV at 0.40 V at ff_hot (-154 mV before); mode change
+       -0.043, -0.042 and +0.104 C at tt, ss_cold and ff_hot (+0.50 C at ff_hot before); with five samples a
+       corner -0.143 to +0.162 C against 0.5 C (``signoff sim`` of the vtoi bench, 2026-12-21). On 20
+       samples a corner the change spreads by 0.065, 0.124 and 0.059 C (1 sigma), so its random part is
+       0.37 C at 3 sigma at ss_cold against the budget's 0.2 C
    * - S5
      - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
@@ -199,11 +201,13 @@ findings with the same columns. No limit was eased.
      - ss_cold: the top PMOS of the V-to-I needs 0.22 to 0.28 V, so the top node stops near 0.80 V against
        the 0.93 V of the input range.
      - low
-     - None needed. The top source works in triode with its gate 0.2 V above the OTA's floor, so the top
-       node is forced to 0.93 V at ss_cold and the source is left as it was.
-     - V-to-I bench (benches/vtoi.sp), row vtoi_top_range: the top error moves by -0.026 mV from 0.55 to
-       0.93 V at ss_cold, and by -8.2 mV with a top source of a quarter of the size (``signoff sim`` of the
-       vtoi bench, 2026-12-21)
+     - At ss_cold the top source works in triode with its gate 0.2 V above the OTA's floor, so 0.93 V was
+       forced there already. At the crossed corner ff, 125 C, 1.08 V with slow resistors it was not, and the
+       top source was widened from 1.5/4 to 3/4 um.
+     - V-to-I bench (benches/vtoi.sp), row vtoi_top_range: the top error moves by -0.018 mV from 0.55 to
+       0.93 V at ss_cold, -0.090 mV at ff_hot and -0.28 mV at the crossed corner (-1.71 mV with the
+       1.5/4 um source, and -8.2 mV at ss_cold with a source of a quarter of the size) (``signoff sim`` of
+       the vtoi bench at the three corners and of benches/crossed.toml, 2026-12-21)
    * - S8
      - en low for a few cycles inside a count cuts it short, the ratio stays inside the solver's checks, and
        done pulses with a temperature tens of degrees off and error low.
