@@ -63,6 +63,19 @@ Design checks without a row of their own are make targets or benches of benches/
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
 | Logic against an ideal ring: whole conversions, ring_on, en, start, stalls, bubbles, reset | no error | 2,037 checks in nine benches, 0 errors; 48 tests passed | `make test` |
 
+Each block's shortest bench also ran once at four crossed corners inside the specification's ranges, outside
+the CI (`make crossed`, from benches/crossed.toml). The V-to-I's top source failed at the second crossing,
+where the 1.5/4 um device drove the OTA's output into its floor with the input at 0.93 V (top error moved by
+1.71 mV); it is now 3/4 um, and the table gives the figures after that change. The detector and ring runs
+were made on the same ring, counter, latch bank and logic.
+
+| Crossing | Start-up (supply, en) | Phase margin | V-to-I: mode change, top range, cascode margin | Mirror and cascode margins | Ring alone | Detector count, top of sweep |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V, fast passives | 1.04, 0.39 us | 59.1 deg | -0.054 C, -0.023 mV, 200 mV | 71, 54 mV | 0.20 C | -1 step, 178 MHz |
+| ff, 125 C, 1.08 V, slow passives | 0.99, 0.38 us | 62.7 deg | +0.123 C, -0.280 mV, 62 mV | 82, 107 mV | 0.40 C | +1 step, 215 MHz |
+| ss, 125 C, 1.32 V | 1.00, 0.38 us | 61.2 deg | +0.049 C, -0.045 mV, 57 mV | 109, 236 mV | 0.13 C | -1 step, 186 MHz |
+| ff, -40 C, 1.08 V | 1.04, 0.38 us | 61.0 deg | -0.077 C, -0.027 mV, 197 mV | 53, 73 mV | 0.19 C | +1 step, 183 MHz |
+
 ## 2 Getting started
 
 The kit is found through PDK_ROOT (ihp-sg13g2 under it). One conversion of the whole macro at the typical
