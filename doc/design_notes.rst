@@ -304,8 +304,8 @@ vtoi bench at tt, ss_cold and ff_hot with five fixed-seed samples, and with the 
        near the top crossover.
    * - 3, tail cascode with its own gate bias, PMOS cascodes 2/1 um, sinks at 1 uA, the top crossover
        lowered to 5 to 9 MHz (xctop 120 fF, xcbot 3.4 pF), and the V-to-I's sink saturated at -40 C.
-     - Met: 20 samples a corner, 1 sigma 0.065, 0.124 and 0.059 C, worst -0.251 C; phase margin 61.1 deg
-       and more.
+     - Met: 20 samples a corner, 1 sigma 0.049, 0.099 and 0.042 C, worst -0.259 C, once the top source
+       was widened (below); phase margin 59.0 deg and more.
      - The tail current moves 0.6 to 0.8% over the range. With the tail flat, the PMOS cascodes dominated
        through the fold devices' low output resistance (0.20 mV/V at ss_cold), and 2/1 um cascodes brought
        one OTA to about 0.06 mV/V at every corner.

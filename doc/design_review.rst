@@ -175,8 +175,10 @@ findings with the same columns. No limit was eased.
        vtoi_mode_change_mismatch: cascode margin 51.9 mV at 0.40 V at ff_hot (-154 mV before); mode change
        -0.043, -0.042 and +0.104 C at tt, ss_cold and ff_hot (+0.50 C at ff_hot before); with five samples a
        corner -0.143 to +0.162 C against 0.5 C (``signoff sim`` of the vtoi bench, 2026-12-21). On 20
-       samples a corner the change spreads by 0.065, 0.124 and 0.059 C (1 sigma), so its random part is
-       0.37 C at 3 sigma at ss_cold against the budget's 0.2 C
+       samples a corner the change spreads by 0.049, 0.099 and 0.042 C (1 sigma, worst -0.259 C), so its
+       random part is 0.30 C at 3 sigma at ss_cold against the budget's 0.2 C (``signoff sim`` of the vtoi
+       bench with ``--samples 20``; two of the 60 runs then left their last operating point, at 0.40 V,
+       and stand in signoff/pending)
    * - S5
      - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.

@@ -105,17 +105,17 @@ time point costs about the same for every MOS of the netlist.
 | bias | 14 |
 | pair (nine units of four npn13G2, 36 HBTs besides) | 163 |
 | input_switch | 28 |
-| vtoi, with its two OTAs of 27 | 86 |
+| vtoi, with its two OTAs of 33 | 96 |
 | ring | 135 |
 | coarse_counter | 130 |
 | latch_bank | 206 |
-| whole macro | 762 |
+| whole macro | 772 |
 
 The table below gives the CPU time of the benches on this machine, one thread a run.
 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
-| conversion (whole macro, 762 MOS) | 9.9 us, the ring running 105 of 153 cycles | about 78 CPU-minutes at tt, 66 at ss_cold, 84 at ff_hot; 103,000 time points, 4.0 to 4.8 Newton iterations a point | the conversion runs of the CI run, CPU time read off the processes while eight to eleven runs shared the eight cores |
+| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | about 78 CPU-minutes at tt, 66 at ss_cold, 84 at ff_hot; 103,000 time points, 4.0 to 4.8 Newton iterations a point | the conversion runs of the CI run, CPU time read off the processes while eight to eleven runs shared the eight cores |
 | supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
 | detector (ring, counter, latch bank, logic) | 3.6 us, one window | about 12 CPU-minutes at ss_cold, 14 at tt, 16 at ff_hot | the detector runs of section 1 |
 | linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
