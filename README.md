@@ -48,6 +48,11 @@ were made by the named command on the same day.
 | startup_en_time (own row) | 10 us | 0.32 to 0.41 us, 9 points | the same run |
 | phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | CI run |
 | detector_decode (own row) | 0 errors | 0 errors in 246 windows | CI run |
+| vtoi_mode_change (own row) | ±0.3 C | -0.043 C at tt, -0.042 C at ss_cold, +0.104 C at ff_hot | CI run |
+| vtoi_mode_change_mismatch (own row) | ±0.5 C, five samples | -0.143 to +0.162 C; on 20 samples a corner 0.049, 0.099 and 0.042 C (1 sigma), worst -0.259 C | CI run; `signoff sim signoff/loctherm.toml vtoi --corner tt,ss_cold,ff_hot --samples 20` |
+| vtoi_cascode_margin (own row) | 50 mV | 51.9 mV at ff_hot with the negative input at 0.40 V (142 mV at tt, 205 mV at ss_cold) | CI run |
+| vtoi_top_range, vtoi_bottom_range (own rows) | ±1 mV | top -0.018 to -0.090 mV, bottom +0.012 to +0.086 mV from 0.55 to 0.93 V | CI run |
+| mirror_ratio (own row) | 0.5%, sigma of 20 samples | 0.26% at tt, 0.37% at ss_cold, 0.18% at ff_hot; chopped 0.0008 to 0.0023% | CI run |
 
 The model rows, the agreement row and the logic's bench and flow rows wait for their parts (signoff/pending).
 Design checks without a row of their own are make targets or benches of benches/records.toml.
@@ -62,6 +67,19 @@ Design checks without a row of their own are make targets or benches of benches/
 | Ring period after ring_on rises, within 0.05% of its steady value | 125 ns | 33 to 61 ns at 5.81 and 10.47 uA, 3 corners | `signoff sim signoff/loctherm.toml ring_restart --corner tt,ss_cold,ff_hot --samples 0` |
 | Curve constants against a fresh DC sweep of the pair | 0.02 mV | 0.011 mV | `make check-curve` |
 | Logic against an ideal ring: whole conversions, ring_on, en, start, stalls, bubbles, reset | no error | 2,037 checks in nine benches, 0 errors; 48 tests passed | `make test` |
+
+The real-number model takes its statistics from the block benches below, each with 20 fixed-seed mismatch
+samples a corner (`signoff sim signoff/loctherm.toml pair_mirror` and `vtoi` with `--samples 20`). The
+conversion rows run without mismatch.
+
+| Block figure | tt (27 C) | ss_cold (-40 C) | ff_hot (125 C) |
+|---|---|---|---|
+| ΔVbe of the nine static configurations, mean over samples | 54.32 to 55.77 mV | 41.72 to 42.84 mV | 73.22 to 75.18 mV |
+| ΔVbe of one configuration, 1 sigma | 0.98 to 1.74 mV | 0.75 to 1.34 mV | 1.32 to 2.35 mV |
+| ΔVbe averaged over the nine configurations | 55.080 ± 0.015 mV | 42.308 ± 0.011 mV | 74.244 ± 0.021 mV |
+| Mirror ratio, chop low, mean and 1 sigma | -0.098 ± 0.264% | -0.135 ± 0.371% | -0.071 ± 0.185% |
+| Mirror ratio after the chop | -0.0012 ± 0.0002% | -0.0023 ± 0.0003% | -0.0008 ± 0.0002% |
+| V-to-I offset change between modes, mean and 1 sigma | -0.041 ± 0.049 C | -0.035 ± 0.099 C | +0.103 ± 0.042 C |
 
 Each block's shortest bench also ran once at four crossed corners inside the specification's ranges, outside
 the CI (`make crossed`, from benches/crossed.toml). The V-to-I's top source failed at the second crossing,
