@@ -121,25 +121,25 @@ as the README gives them with the runs that made them.
      - not yet available (the model is not built)
    * - Error of one conversion at tt, ss_cold (-40 C, 1.08 V) and ff_hot (125 C, 1.32 V), transistors
      - ±4.5 C
-     - +0.13, -0.06 and +0.19 C
+     - 0.00, 0.00 and -0.19 C
    * - Code change from 1.08 to 1.32 V at 27 C
      - ±1.0 C
-     - +0.75 C at tt; ss_cold and ff_hot not yet run
+     - +0.75 C at tt, +0.19 C at ss and +0.88 C at ff, on an earlier netlist (README, section 1)
    * - Supply current while converting, tt
      - 200 uA
-     - 69.8 uA (47.3 uA at ss_cold, 132.5 uA at ff_hot)
+     - 73.9 uA (50.3 uA at ss_cold, 137.5 uA at ff_hot)
    * - Detector count against the ring's own steps, every sample of a window, with mismatch
      - ±1 step
-     - -1 to +1 step, 48 to 202 MHz
+     - -1 to +1 step, 48 to 202 MHz, and at four crossed corners up to 215 MHz
    * - Bias start-up after a supply ramp
      - 10 us
-     - 0.97 to 1.14 us
+     - 0.98 to 1.16 us
    * - Bias start-up after en on a settled supply
      - 10 us
-     - 0.32 to 0.41 us
+     - 0.33 to 0.43 us
    * - Phase margin of the V-to-I loops
      - 55 deg
-     - 63.7 to 67.8 deg
+     - 59.0 to 63.0 deg
    * - Linearity of V-to-I and ring between the references
      - 0.5 C
-     - 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed
+     - 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed

@@ -39,7 +39,9 @@ rule.
      - high
      - About 2 pF of cmim on the bottom node, bottom loop near 1 MHz, top loop near 10 MHz.
      - Stability bench (row phase_margin), each loop broken with the other closed, plus a common-mode
-       step, 27 points: phase margin 63.7 to 67.8 degrees at every corner and temperature, common-mode step settled to 0.1% in 0.78 to 1.27 us (``signoff sim`` of the stability bench, 2026-12-20)
+       step: phase margin 59.0 to 63.0 degrees at every corner and temperature (CI run, 2026-12-21) and 59.1 to
+       62.7 degrees at four crossed corners (``make crossed``), with the top loop lowered to 5 to 9 MHz
+       and 3.4 pF on the bottom node since the OTA's tail was cascoded
    * - R3
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
@@ -78,14 +80,14 @@ rule.
      - medium
      - Whole-macro benches start from the operating point with en high and start at 0.2 us; the supply
        bench runs its two conversions side by side.
-     - CPU time and the CI time are recorded in the README: about 80 CPU-minutes a conversion and 14 a
-       detector window, and 100 minutes for the whole CI run with recorded runs sharing the machine. The
-       finding stands in part: the supply bench leaves the CI (see C2)
+     - CPU time and the CI time are recorded in the README: 68 to 79 CPU-minutes a conversion and 15 to 16
+       a detector window, and 80 minutes for the whole CI run (CI run, 2026-12-21). The finding stands in
+       part: the supply bench leaves the CI (see C2)
    * - R9
      - Count quantization up to 0.45 C with 880 steps between the references.
      - low
      - Booked as a random term of 0.34 C; N2 - N1 of at least 880 at the slowest corner.
-     - Conversion bench prints span_steps at every corner: 1049 at tt, 975 at ss_cold, 1175 at ff_hot
+     - Conversion bench prints span_steps at every corner: 1044 at tt, 971 at ss_cold, 1170 at ff_hot
        (CI run, 2026-12-21)
    * - R10
      - ff_hot: a 12-bit code wraps at 127.94 C, so 128 C reads -127 C.
@@ -152,7 +154,7 @@ findings with the same columns. No limit was eased.
      - Source and sink of 1.2 um channels at 0.44 times the control current, so the triode loss nearly
        cancels across the span; dump paths that hold the stage's rails were tried and fail (design notes,
        section 1.5).
-     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: ring alone 0.12, 0.20 and 1.41 C, row 0.08 and 0.12 C at tt and ss_cold but 1.19 C at ff_hot, missed
+     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: ring alone 0.12, 0.20 and 1.41 C, row 0.08 and 0.12 C at tt and ss_cold but 1.14 C at ff_hot, missed
        after three attempts and pending (``signoff sim`` of ring_check and linearity, 2026-12-21)
    * - S3
      - Supply bench at tt: the ring's starting condition held node b1 at the corner's 1.2 V while the
@@ -161,8 +163,9 @@ findings with the same columns. No limit was eased.
      - The whole-macro benches hold no initial condition. The ring stands stopped by ring_on at the operating
        point, and every logic level and bridge follows the supply that the bench applies.
      - Supply bench (``make supply``), each supply its own conversion from its own operating point: both
-       conversions ran to the end at tt, +0.75 C from 1.08 to 1.32 V (``signoff sim`` of the supply bench at
-       tt, 2026-12-21); ss_cold and ff_hot not yet run, the row stays pending
+       conversions ran to the end at every process corner, +0.75, +0.19 and +0.88 C from 1.08 to 1.32 V at
+       tt, ss and ff (``make supply``, 2026-12-21, on the netlist before the V-to-I and OTA repairs of S4);
+       the row stays pending because the bench leaves the CI
    * - S4
      - ff_hot: the 8x node sits at 0.430 V, where the sink cascode of the V-to-I keeps 31 mV against 168 mV;
        the same 74.2 mV reads 0.52 C apart in the two modes.
@@ -242,17 +245,16 @@ findings with the same columns. No limit was eased.
      - high
      - At most 45 CPU-minutes a conversion, the longest rows first, the supply command's second process
        counted as a core.
-     - README, section 4: the conversions cost about 66 to 84 CPU-minutes, so the 45-minute line is missed
-       and the supply bench leaves the CI; the whole CI run took 100 minutes with three recorded runs
-       sharing the machine (CI run, 2026-12-21)
+     - README, section 4: the conversions cost 68 to 79 CPU-minutes, so the 45-minute line is missed and
+       the supply bench leaves the CI; the whole CI run took 80 minutes on 8 cores (CI run, 2026-12-21)
    * - C3
      - ngspice sets the step bound once a run, so the bound holds while the ring stands still.
      - medium
      - The bound holds all run; a time point's cost is cut by a leaner netlist and a ring that needs fewer
        Newton iterations.
-     - Conversion CPU time at tt: about 78 CPU-minutes for 9.9 us with the ring running 105 of 153 cycles,
-       4.4 Newton iterations a point (CI run, 2026-12-21), against about 79 estimated for the first cut
-       gated; the 43% cut per point is not reached
+     - Conversion CPU time at tt: 74 CPU-minutes for 9.9 us with the ring running 105 of 153 cycles
+       (CI run, 2026-12-21), against about 79 estimated for the first cut gated; the 43% cut per point is
+       not reached
    * - C4
      - Inner samples cancel in a count, so a bench that compares only the final count tests two decodes a
        run, and a truth taken at the bench's clock shifts the count by 1.5 steps a ns of clock delay.

@@ -38,18 +38,18 @@ were made by the named command on the same day.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| conversion_typical | ±4.5 C at tt | +0.13 C (code 434 at 27 C), N2 - N1 = 1049 | CI run |
-| conversion | ±4.5 C at each corner | +0.13 C at tt, -0.06 C at ss_cold (-40 C, 1.08 V), +0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1049, 975 and 1175 | CI run |
-| supply_current | 200 uA at tt | 69.8 uA from start to done (47.3 uA at ss_cold, 132.5 uA at ff_hot) | CI run |
-| supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V); ss_cold and ff_hot not yet run. Pending: the bench leaves the CI (section 4) | `signoff sim benches/records.toml supply --corner tt --at temp=27`, the tt part of `make supply` |
-| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | `signoff sim benches/records.toml detector --corner tt,ss_cold,ff_hot`, and the CI run of the landing |
-| ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.19 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
-| startup_time | 10 us | 0.97 to 1.14 us, 9 points | `signoff sim signoff/loctherm.toml startup --corner tt,ss_cold,ff_hot` |
-| startup_en_time (own row) | 10 us | 0.32 to 0.41 us, 9 points | the same run |
-| phase_margin | 55 deg | 63.7 to 67.8 deg, 9 points | CI run |
+| conversion_typical | ±4.5 C at tt | 0.00 C (code 432 at 27 C), N2 - N1 = 1044 | CI run |
+| conversion | ±4.5 C at each corner | 0.00 C at tt, 0.00 C at ss_cold (-40 C, 1.08 V), -0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1044, 971 and 1170 | CI run |
+| supply_current | 200 uA at tt | 73.9 uA from start to done (50.3 uA at ss_cold, 137.5 uA at ff_hot) | CI run |
+| supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V), +0.19 C at ss (435, 438), +0.88 C at ff (433, 447), on the netlist before the V-to-I's cascode bias, the OTA's cascoded tail, the strong-inversion mirror and ref_cm at 0.50 V; not rerun since. Pending: the bench leaves the CI (section 4) | `make supply`: `signoff sim benches/records.toml supply --corner tt,ss_cold,ff_hot --at temp=27` |
+| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | CI run |
+| ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
+| startup_time | 10 us | 0.98 to 1.16 us, 9 points | CI run |
+| startup_en_time (own row) | 10 us | 0.33 to 0.43 us, 9 points | CI run |
+| phase_margin | 55 deg | 59.0 to 63.0 deg, 9 points | CI run |
 | detector_decode (own row) | 0 errors | 0 errors in 246 windows | CI run |
 | vtoi_mode_change (own row) | ±0.3 C | -0.043 C at tt, -0.042 C at ss_cold, +0.104 C at ff_hot | CI run |
-| vtoi_mode_change_mismatch (own row) | ±0.5 C, five samples | -0.143 to +0.162 C; on 20 samples a corner 0.049, 0.099 and 0.042 C (1 sigma), worst -0.259 C | CI run; `signoff sim signoff/loctherm.toml vtoi --corner tt,ss_cold,ff_hot --samples 20` |
+| vtoi_mode_change_mismatch (own row) | ±0.5 C, five samples | -0.096 to +0.052 C; on 20 samples a corner 0.049, 0.099 and 0.042 C (1 sigma), worst -0.259 C | CI run; `signoff sim signoff/loctherm.toml vtoi --corner tt,ss_cold,ff_hot --samples 20` |
 | vtoi_cascode_margin (own row) | 50 mV | 51.9 mV at ff_hot with the negative input at 0.40 V (142 mV at tt, 205 mV at ss_cold) | CI run |
 | vtoi_top_range, vtoi_bottom_range (own rows) | ±1 mV | top -0.018 to -0.090 mV, bottom +0.012 to +0.086 mV from 0.55 to 0.93 V | CI run |
 | mirror_ratio (own row) | 0.5%, sigma of 20 samples | 0.26% at tt, 0.37% at ss_cold, 0.18% at ff_hot; chopped 0.0008 to 0.0023% | CI run |
@@ -133,20 +133,20 @@ The table below gives the CPU time of the benches on this machine, one thread a 
 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
-| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | about 78 CPU-minutes at tt, 66 at ss_cold, 84 at ff_hot; 103,000 time points, 4.0 to 4.8 Newton iterations a point | the conversion runs of the CI run, CPU time read off the processes while eight to eleven runs shared the eight cores |
+| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | 74 CPU-minutes at tt, 68 at ss_cold, 79 at ff_hot | the conversion runs of the CI run, eight runs sharing the eight cores |
 | supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
-| detector (ring, counter, latch bank, logic) | 3.6 us, one window | about 12 CPU-minutes at ss_cold, 14 at tt, 16 at ff_hot | the detector runs of section 1 |
+| detector (ring, counter, latch bank, logic) | 3.6 us, one window | 15 to 16 CPU-minutes | the CI run |
 | linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
 | startup, stability | 9 points each | under a minute | the CI run |
+| vtoi, pair_mirror | six and 19 operating points | about 15 CPU-seconds a run | `signoff sim` of each with `--samples 20` |
 
-A conversion costs about 80 CPU-minutes at tt, above the 45 at which the supply bench's two
+A conversion costs about 75 CPU-minutes at tt, above the 45 at which the supply bench's two
 conversions a corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded
 make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
 in signoff/pending with that reason. The conversion and detector rows run in the CI, each bench with minutes
-of about 1.5 times its CPU time. The CI run of the landing of 2026-12-21 (.ci/run on a clean clone with an
-empty HOME, nothing else on the machine) took 84 minutes (5018 s) on 8 cores and ended with SIGNOFF OPEN, every
-open item on the pending list. An earlier whole run that shared the machine with three recorded runs took 100
-minutes, and its detector runs timed out at 20 minutes, so the detector's minutes are now 30.
+of about 1.5 times its CPU time. The CI run (.ci/run on a clean clone with an empty HOME, nothing else on
+the machine, 2026-12-21) took 80 minutes on 8 cores and ended with SIGNOFF OPEN, every open item on the pending
+list; the conversions set its length. The CI run of the previous landing took 84 minutes.
 
 ## 5 Layout of the repository
 
