@@ -32,8 +32,8 @@ rule.
      - Eight unit moves per count, each break-before-make with the sense path held one half-cycle
        either side of the move; cascoded mirror chopped once at mid-count.
      - ``make pair-dem`` (benches/pair_dem.sp), DEM average against the DC ΔVbe within 0.05 mV:
-       -0.015 to +0.022 mV at every corner, -40 and 125 C, with the leaner pair units and trapezoidal
-       integration (``make pair-dem``, 2026-12-21)
+       -0.015 to +0.022 mV at every corner, -40 and 125 C, with the leaner pair units, trapezoidal
+       integration and the strong-inversion mirror (``signoff sim`` of pair_dem at each corner, 2026-12-21)
    * - R2
      - Every corner: two high-impedance forcing loops leave an undamped common-mode pole pair near 24 MHz.
      - high
