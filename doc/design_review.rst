@@ -187,7 +187,9 @@ findings with the same columns. No limit was eased.
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
      - medium
      - Mirror units of 10/14 um (gm/Id 8 to 17) with the reference as a plain diode, and the output
-       cascodes biased by a diode of their own on an NMOS unit of the bias.
+       cascodes biased by a diode of their own on an NMOS unit of the bias. The specification describes a
+       weak-inversion mirror; the units now work in moderate inversion, because in weak inversion the
+       spread of one unit could not meet the pair and mirror's 0.6% without the chop.
      - Pair bench (benches/pair_mirror.sp), row mirror_ratio, 20 samples a corner: unchopped ratio 0.26,
        0.37 and 0.19% (1 sigma) at tt, ss_cold and ff_hot against 0.5%, chopped residual 0.0008 to
        0.0023%; mirror margin at least 52 mV over the samples; cascode margin 67 mV at ss_cold nominally
