@@ -9,9 +9,13 @@ CORNERS         := tt ss_cold ff_hot
 CROSSED         := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_fast_passives,ff_hot_low_slow_passives,ss_hot_high,ff_cold_low
 
-.PHONY: all rtl curve check-curve convert convergence supply pair-dem pair-reset core-check crossed signoff test clean
+MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS      := ring coarse_counter latch_bank
+CORE_GDS        := $(CORE_CELLS:%=build/core/%.gds)
 
-all: rtl
+.PHONY: all rtl core core-plot curve check-curve convert convergence supply pair-dem pair-reset core-check crossed signoff test clean
+
+all: rtl core
 
 # ======================================================================
 # Logic for d_cosim
@@ -27,6 +31,24 @@ build/rtl/loctherm_logic.vvp: rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.sv
 build/rtl/detector_probe.vvp: benches/detector_probe.sv rtl/loctherm_cosim.sv $(RTL) rtl/loctherm_curve.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -Irtl -o $@ benches/detector_probe.sv rtl/loctherm_cosim.sv $(RTL)
+
+# ======================================================================
+# Drawn core
+# ======================================================================
+
+core: $(CORE_GDS)
+
+$(CORE_GDS) &: scripts/core_layout.tcl $(CORE_CELLS:%=cells/%.sp)
+	rm -rf build/core
+	mkdir -p build/core
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/core_layout.tcl > build/core/layout.log 2>&1 \
+	  || { cat build/core/layout.log; exit 1; }
+	grep ' devices, \| cells, ' build/core/layout.log
+	for gds in $(CORE_GDS); do test -s $$gds || { echo "core: $$gds was not written"; exit 1; }; done
+
+# The datasheet's plot of the drawn core, committed with this rule
+core-plot: core
+	$(PYTHON_EXE) scripts/core_plot.py doc/core_layout.png $(CORE_GDS)
 
 # ======================================================================
 # Solver curve from the pair

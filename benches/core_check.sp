@@ -22,7 +22,31 @@ rclk   clks  clk  50
 
 * core
 xring   vddr 0 en en ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
+
+* phase wires, ring to latch bank
+cw_ph0  ph0  0  10f  $ wire estimate
+cw_ph1  ph1  0  10f  $ wire estimate
+cw_ph2  ph2  0  10f  $ wire estimate
+cw_ph3  ph3  0  10f  $ wire estimate
+cw_ph4  ph4  0  10f  $ wire estimate
+cw_ph5  ph5  0  10f  $ wire estimate
+cw_ph6  ph6  0  10f  $ wire estimate
+cw_ph7  ph7  0  10f  $ wire estimate
+cw_ph8  ph8  0  10f  $ wire estimate
+cw_ph9  ph9  0  10f  $ wire estimate
+
 xcount  vddd 0 ph0 ph5 g0 g1 g2 g3 c0 c1 c2 c3 coarse_counter
+
+* counter outputs, counter to latch bank and logic
+cw_g0  g0  0  5f  $ wire estimate
+cw_g1  g1  0  5f  $ wire estimate
+cw_g2  g2  0  5f  $ wire estimate
+cw_g3  g3  0  5f  $ wire estimate
+cw_c0  c0  0  5f  $ wire estimate
+cw_c1  c1  0  5f  $ wire estimate
+cw_c2  c2  0  5f  $ wire estimate
+cw_c3  c3  0  5f  $ wire estimate
+
 xbank   vddd 0 clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 g0 g1 g2 g3 c0 c1 c2 c3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 latch_bank
 

@@ -42,7 +42,31 @@ rstart start_src start   1k
 * ======================================================================
 
 xring    vdd 0 en ring_on ictl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ring
+
+* phase wires, ring to latch bank
+cw_ph0  ph0  0  10f  $ wire estimate
+cw_ph1  ph1  0  10f  $ wire estimate
+cw_ph2  ph2  0  10f  $ wire estimate
+cw_ph3  ph3  0  10f  $ wire estimate
+cw_ph4  ph4  0  10f  $ wire estimate
+cw_ph5  ph5  0  10f  $ wire estimate
+cw_ph6  ph6  0  10f  $ wire estimate
+cw_ph7  ph7  0  10f  $ wire estimate
+cw_ph8  ph8  0  10f  $ wire estimate
+cw_ph9  ph9  0  10f  $ wire estimate
+
 xcounter vdd 0 ph0 ph5 g0 g1 g2 g3 c0 c1 c2 c3 coarse_counter
+
+* counter outputs, counter to latch bank and logic
+cw_g0  g0  0  5f  $ wire estimate
+cw_g1  g1  0  5f  $ wire estimate
+cw_g2  g2  0  5f  $ wire estimate
+cw_g3  g3  0  5f  $ wire estimate
+cw_c0  c0  0  5f  $ wire estimate
+cw_c1  c1  0  5f  $ wire estimate
+cw_c2  c2  0  5f  $ wire estimate
+cw_c3  c3  0  5f  $ wire estimate
+
 xlatches vdd 0 clk_ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 g0 g1 g2 g3 c0 c1 c2 c3
 +        q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 latch_bank
 
@@ -88,19 +112,23 @@ let threshold = vdd_logic / 2
 let cycle_ref = 62.5e-9
 
 * The flag names the sample that the latch bank takes at the next edge of
-* its own clock node, where the truth is taken too.
+* its own clock node, where the truth is taken too. The flag rises just
+* after a clock edge, and the clock tree of a drawn latch bank can lag it by
+* more than the flag does, so the edges are counted from a quarter cycle
+* after the flag.
 let t_flag = -1
 meas tran t_flag when v(first)=$&threshold rise=1
 if t_flag < 0
   echo "detector: the window never began"
   quit 1
 end
+let t_from = t_flag + cycle_ref / 4
 let instants = vector(33)
 let k = 0
 while k < 33
   let t_edge = -1
   let edge = k + 1
-  meas tran t_edge when v(xlatches.ck0)=$&threshold rise=$&edge td=$&t_flag
+  meas tran t_edge when v(xlatches.ck0)=$&threshold rise=$&edge td=$&t_from
   if t_edge < 0
     echo "detector: sample $&k of the window is missing"
     quit 1

@@ -33,6 +33,18 @@ rring_on ring_on_src  ring_on  1k
 xvtoi    vdd  0  en  pbias  nbias  inp  inn  ictl  vtoi
 xring    vdd  0  en  ring_on  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
 
+* phase wires, ring to latch bank
+cw_ph0  ph0  0  10f  $ wire estimate
+cw_ph1  ph1  0  10f  $ wire estimate
+cw_ph2  ph2  0  10f  $ wire estimate
+cw_ph3  ph3  0  10f  $ wire estimate
+cw_ph4  ph4  0  10f  $ wire estimate
+cw_ph5  ph5  0  10f  $ wire estimate
+cw_ph6  ph6  0  10f  $ wire estimate
+cw_ph7  ph7  0  10f  $ wire estimate
+cw_ph8  ph8  0  10f  $ wire estimate
+cw_ph9  ph9  0  10f  $ wire estimate
+
 * ======================================================================
 * Measurement
 * ======================================================================

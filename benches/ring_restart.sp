@@ -19,6 +19,18 @@ vring_on ring_on  0  pwl(0 0 50n 0 50.1n {vdd})
 
 xring    vdd  0  en  ring_on  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
 
+* phase wires, ring to latch bank
+cw_ph0  ph0  0  10f  $ wire estimate
+cw_ph1  ph1  0  10f  $ wire estimate
+cw_ph2  ph2  0  10f  $ wire estimate
+cw_ph3  ph3  0  10f  $ wire estimate
+cw_ph4  ph4  0  10f  $ wire estimate
+cw_ph5  ph5  0  10f  $ wire estimate
+cw_ph6  ph6  0  10f  $ wire estimate
+cw_ph7  ph7  0  10f  $ wire estimate
+cw_ph8  ph8  0  10f  $ wire estimate
+cw_ph9  ph9  0  10f  $ wire estimate
+
 * counter clock inputs on ph0 and ph5
 xmcn0    ck0  ph0  0    0    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
 xmcp0    ck0  ph0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u

@@ -124,14 +124,4 @@ xcopy1    vdd vss g1 ckb5 c1 coarse_counter_flop
 xcopy2    vdd vss g2 ckb5 c2 coarse_counter_flop
 xcopy3    vdd vss g3 ckb5 c3 coarse_counter_flop
 
-* output wires
-cw_g0 g0 vss 5f  $ wire estimate
-cw_g1 g1 vss 5f  $ wire estimate
-cw_g2 g2 vss 5f  $ wire estimate
-cw_g3 g3 vss 5f  $ wire estimate
-cw_c0 c0 vss 5f  $ wire estimate
-cw_c1 c1 vss 5f  $ wire estimate
-cw_c2 c2 vss 5f  $ wire estimate
-cw_c3 c3 vss 5f  $ wire estimate
-
 .ends coarse_counter

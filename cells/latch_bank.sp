@@ -69,9 +69,4 @@ xsample15  vdd vss c1   ck2 q15  latch_bank_sampler
 xsample16  vdd vss c2   ck2 q16  latch_bank_sampler
 xsample17  vdd vss c3   ck2 q17  latch_bank_sampler
 
-* clock wires
-cw_ck0  ck0 vss 5f  $ wire estimate
-cw_ck1  ck1 vss 5f  $ wire estimate
-cw_ck2  ck2 vss 5f  $ wire estimate
-
 .ends latch_bank

@@ -101,16 +101,4 @@ xload7  vdd vss ph7  ring_load
 xload8  vdd vss ph8  ring_load
 xload9  vdd vss ph9  ring_load
 
-* phase wires
-cw_ph0  ph0  vss  10f  $ wire estimate
-cw_ph1  ph1  vss  10f  $ wire estimate
-cw_ph2  ph2  vss  10f  $ wire estimate
-cw_ph3  ph3  vss  10f  $ wire estimate
-cw_ph4  ph4  vss  10f  $ wire estimate
-cw_ph5  ph5  vss  10f  $ wire estimate
-cw_ph6  ph6  vss  10f  $ wire estimate
-cw_ph7  ph7  vss  10f  $ wire estimate
-cw_ph8  ph8  vss  10f  $ wire estimate
-cw_ph9  ph9  vss  10f  $ wire estimate
-
 .ends ring
