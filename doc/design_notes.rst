@@ -334,3 +334,92 @@ Other failures were met on the way.
        0.55 to 0.93 V.
      - The 1.5/4 um top source, in triode with 0.15 V across it, drove the OTA's output into its floor.
      - Top source 3/4 um: -0.28 mV there, and the phase margin still 59 deg or more.
+
+1.9 Drawn core
+--------------
+
+The ring, coarse counter and latch bank are drawn by scripts/core_layout.tcl (``make core``) from the kit's
+device generators, each as a row of columns with a metal2 channel, and the ring as a row of cells joined on
+metal5. DRC is clean and LVS matches for all three (signoff/core.toml). The drawn ring runs far slower than
+its schematic, and the macro's benches therefore still simulate the schematics of all three blocks.
+
+At 97 MHz a stage transition lasts about 1 ns, in which 3.6 uA moves about 6 fF through half the swing, so
+each ring node of the schematic carries about 6 fF and, unlike the phase outputs, had no wire estimate. The
+ring layouts tried are kept below, with the wiring that Magic extracted on the ten ring nodes and the ring's
+frequency from ``signoff sim signoff/core.toml ring_mid`` (94.4, 96.8 and 110.3 MHz at ss_cold, tt and ff_hot
+with ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause of the miss
+   * - 1, one row of devices, PMOS and NMOS never in one column, one channel of 26 tracks for the ring.
+     - Up to 40 fF a node, 17.8 MHz at ff_hot.
+     - Each ring node spanned two stages and their buffers, beside other long tracks.
+   * - 2, PMOS and NMOS rows overlapped, the channel split into a PMOS and an NMOS half joined by metal3
+       straps; then the ring nodes on the tracks nearest the rows with an empty track on each side.
+     - 32 to 54 fF, 12.9 MHz at tt; then 15 to 36 fF.
+     - Each node ran twice, once in each half, and its strap crossed the whole channel.
+   * - 3, the ring as a row of cells, a stage with its two phase buffers in each, in the order 1 5 2 4 3;
+       nets between cells on metal5, the ring nodes on the lowest metal5 tracks. In the final form the
+       n-th PMOS and NMOS of a cell share a column and each net has one track.
+     - 18.7 to 23.3 fF, 18.8, 21.1 and 25.8 MHz at ss_cold, tt and ff_hot; wider metal1 spacing at the
+       devices (16 to 22 fF) and a 2 um metal5 pitch changed little.
+     - The largest term is the coupling between a stage's two outputs (6.6 fF on a4 and b4), which switch
+       in opposite directions and so count twice, then a spread of 1 to 2 fF to each neighbouring net.
+
+The stage current must rise with the wiring. At 8 fF of wiring a node, which a hand-tuned stage could reach,
+the ring needs about 2.3 times its present current (about 24 uA more at tt) to keep its range, and at the
+present 20 fF about 4.4 times. Until one of these is done, core:spec:ring_mid_frequency stays pending.
+
+With the stage current 4.4 times larger (sources of 7.74/1.2 and 3.87/1.2 um), the drawn ring runs at 80.7 MHz
+at tt, still short of the 96.8 MHz of the present schematic, because the larger sources load vp and vn too.
+
+The extracted counter and latch bank load their own nets with far more than the 5 fF estimates of their
+schematics: 55 to 68 fF on the counter outputs and the inverted clocks ckb0 and ckb5, and 92 to 104 fF on the
+three clock branches of the latch bank. The detector bench at ss_cold without mismatch (``signoff sim
+signoff/loctherm.toml detector --corner ss_cold --samples 0`` on a copy that gives the block its layout), where
+the schematics read -1 step, missed with either block extracted: -11 steps with the extracted counter and +6 with the
+extracted latch bank, both first near the end of the window, where the ring runs at about 178 MHz, and -42
+steps with both. Both blocks must be sized for these loads, or drawn tighter, before the macro's rows can
+move to them.
+
+Failures met while drawing are kept with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 572 V1.c and 286 V1.c1 violations in the first ring.
+     - Wires 0.2 um wide at each via1, which Magic's via1 of 0.2 um fills to its edge, leaving 0.005 um of
+       metal1 around the 0.19 um cut.
+     - Metal1 0.22 um wide over 0.3 um at every via1.
+   * - M2.d violations on short tracks.
+     - A net reached by two terminals close together gave a track under 0.72 um long.
+     - Every track at least 0.8 um long.
+   * - LVS refused the drawn cells' schematics.
+     - They held the wire estimates as ideal capacitors.
+     - The estimates between blocks (phases, counter outputs) moved to the level above; the latch bank's
+       three clock branch estimates were dropped, since its extraction gives the real load.
+   * - The ring's cells, drawn a second time to share one frame, shorted vdd to ictl.
+     - Magic's erase removes paint only, so the first pass's devices stayed under the second.
+     - Everything under the cell is selected and deleted before it is drawn.
+   * - NW.b, Act.b and M1.b where two ring cells met.
+     - The cells had different channel heights, so their strips and wells met out of line.
+     - Every cell of the ring is drawn to the tallest cell's track count and row reach.
+   * - The control cell's tracks could not be ordered (a cycle between stop and en).
+     - A wire 0.42 um from another, exactly the pitch, counted as conflicting through rounding.
+     - A tolerance of 0.01 um in the test.
+   * - With the extracted latch bank the detector bench read -27 steps from the first sample on.
+     - The bench counted its truth edges from the first ck0 edge after the logic's flag, and the drawn
+       clock tree lags the clock by more than the flag does, so the edges slipped by one cycle.
+     - The edges are counted from a quarter cycle after the flag; the schematic's edges are unchanged.
+   * - The counter's tracks could not be ordered (cycles through ckb0 and ckb5).
+     - Pairing the n-th PMOS with the n-th NMOS put wires of two nets over each other both ways.
+     - A PMOS and an NMOS share a column only when the order they impose stays free of cycles.

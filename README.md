@@ -30,29 +30,34 @@ the logic starts it two cycles before each window's first sample and stops it on
 
 ## 1 Results
 
-The table below gives each row of the specification that has a transistor bench, with the latest figure and
-the run that made it. All figures are from the schematic netlists of cells/ with the kit's models; nothing is
-drawn yet, so the detector row, which the specification holds on extracted transistors, is on the schematic.
-"CI run" is .ci/run on a clean clone of this configuration with an empty HOME on 2026-12-21; the other runs
-were made by the named command on the same day.
+The table below gives each row of the specification that has a transistor bench, with the latest figure, the
+netlist it was simulated on and the run that made it. The ring, coarse counter and latch bank are drawn
+(`make core`, section 5) and pass DRC and LVS, but every row of signoff/loctherm.toml still simulates their
+schematics: the drawn ring runs 4.6 times slower than its schematic, and at ss_cold the detector bench missed
+by -11 and +6 steps with the extracted counter or latch bank (doc/design_notes.rst, section 1.9). The detector row, which the
+specification holds on extracted transistors, is therefore on the schematic. "CI run" is .ci/run on a clean
+clone of this configuration with an empty HOME on 2026-12-21; the other runs were made by the named command
+on the same day.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| conversion_typical | ±4.5 C at tt | 0.00 C (code 432 at 27 C), N2 - N1 = 1044 | CI run |
-| conversion | ±4.5 C at each corner | 0.00 C at tt, 0.00 C at ss_cold (-40 C, 1.08 V), -0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1044, 971 and 1170 | CI run |
-| supply_current | 200 uA at tt | 73.9 uA from start to done (50.3 uA at ss_cold, 137.5 uA at ff_hot) | CI run |
-| supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V), +0.19 C at ss (435, 438), +0.88 C at ff (433, 447), on the netlist before the V-to-I's cascode bias, the OTA's cascoded tail, the strong-inversion mirror and ref_cm at 0.50 V; not rerun since. Pending: the bench leaves the CI (section 4) | `make supply`: `signoff sim benches/records.toml supply --corner tt,ss_cold,ff_hot --at temp=27` |
-| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | CI run |
-| ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | CI run |
-| startup_time | 10 us | 0.98 to 1.16 us, 9 points | CI run |
-| startup_en_time (own row) | 10 us | 0.33 to 0.43 us, 9 points | CI run |
-| phase_margin | 55 deg | 59.0 to 63.0 deg, 9 points | CI run |
-| detector_decode (own row) | 0 errors | 0 errors in 246 windows | CI run |
-| vtoi_mode_change (own row) | ±0.3 C | -0.043 C at tt, -0.042 C at ss_cold, +0.104 C at ff_hot | CI run |
-| vtoi_mode_change_mismatch (own row) | ±0.5 C, five samples | -0.096 to +0.052 C; on 20 samples a corner 0.049, 0.099 and 0.042 C (1 sigma), worst -0.259 C | CI run; `signoff sim signoff/loctherm.toml vtoi --corner tt,ss_cold,ff_hot --samples 20` |
-| vtoi_cascode_margin (own row) | 50 mV | 51.9 mV at ff_hot with the negative input at 0.40 V (142 mV at tt, 205 mV at ss_cold) | CI run |
-| vtoi_top_range, vtoi_bottom_range (own rows) | ±1 mV | top -0.018 to -0.090 mV, bottom +0.012 to +0.086 mV from 0.55 to 0.93 V | CI run |
-| mirror_ratio (own row) | 0.5%, sigma of 20 samples | 0.26% at tt, 0.37% at ss_cold, 0.18% at ff_hot; chopped 0.0008 to 0.0023% | CI run |
+| Row | Limit | Figure | Netlist | Run |
+|---|---|---|---|---|
+| conversion_typical | ±4.5 C at tt | 0.00 C (code 432 at 27 C), N2 - N1 = 1044 | schematic | CI run |
+| conversion | ±4.5 C at each corner | 0.00 C at tt, 0.00 C at ss_cold (-40 C, 1.08 V), -0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1044, 971 and 1170 | schematic | CI run |
+| supply_current | 200 uA at tt | 73.9 uA from start to done (50.3 uA at ss_cold, 137.5 uA at ff_hot) | schematic | CI run |
+| supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V), +0.19 C at ss (435, 438), +0.88 C at ff (433, 447), on the netlist before the V-to-I's cascode bias, the OTA's cascoded tail, the strong-inversion mirror and ref_cm at 0.50 V; not rerun since. Pending: the bench leaves the CI (section 4) | schematic | `make supply`: `signoff sim benches/records.toml supply --corner tt,ss_cold,ff_hot --at temp=27` |
+| detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | schematic | CI run |
+| ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | schematic | CI run |
+| startup_time | 10 us | 0.98 to 1.16 us, 9 points | schematic | CI run |
+| startup_en_time (own row) | 10 us | 0.33 to 0.43 us, 9 points | schematic | CI run |
+| phase_margin | 55 deg | 59.0 to 63.0 deg, 9 points | schematic | CI run |
+| detector_decode (own row) | 0 errors | 0 errors in 246 windows | schematic | CI run |
+| vtoi_mode_change (own row) | ±0.3 C | -0.043 C at tt, -0.042 C at ss_cold, +0.104 C at ff_hot | schematic | CI run |
+| vtoi_mode_change_mismatch (own row) | ±0.5 C, five samples | -0.096 to +0.052 C; on 20 samples a corner 0.049, 0.099 and 0.042 C (1 sigma), worst -0.259 C | schematic | CI run; `signoff sim signoff/loctherm.toml vtoi --corner tt,ss_cold,ff_hot --samples 20` |
+| vtoi_cascode_margin (own row) | 50 mV | 51.9 mV at ff_hot with the negative input at 0.40 V (142 mV at tt, 205 mV at ss_cold) | schematic | CI run |
+| vtoi_top_range, vtoi_bottom_range (own rows) | ±1 mV | top -0.018 to -0.090 mV, bottom +0.012 to +0.086 mV from 0.55 to 0.93 V | schematic | CI run |
+| mirror_ratio (own row) | 0.5%, sigma of 20 samples | 0.26% at tt, 0.37% at ss_cold, 0.18% at ff_hot; chopped 0.0008 to 0.0023% | schematic | CI run |
+| ring_mid_frequency (own row, signoff/core.toml) | 80 to 125 MHz | 18.8 MHz at ss_cold, 21.1 MHz at tt, 25.8 MHz at ff_hot, against 94.4, 96.8 and 110.3 MHz on the schematic; missed (each ring node carries 18.7 to 23.3 fF of wiring) | extracted | CI run |
+| DRC and LVS of ring, coarse_counter and latch_bank (signoff/core.toml) | no violation, match | no violation; 135, 130 and 206 devices match | layout | CI run |
 
 The model rows, the agreement row and the logic's bench and flow rows wait for their parts (signoff/pending).
 Design checks without a row of their own are make targets or benches of benches/records.toml.
@@ -139,6 +144,7 @@ The table below gives the CPU time of the benches on this machine, one thread a 
 | linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
 | startup, stability | 9 points each | under a minute | the CI run |
 | vtoi, pair_mirror | six and 19 operating points | about 15 CPU-seconds a run | `signoff sim` of each with `--samples 20` |
+| ring_mid (ring alone) | 1 us | 61 CPU-seconds extracted, 73 on the schematic, at tt | `signoff sim signoff/core.toml ring_mid --corner tt` with and without `--schematic` |
 
 A conversion costs about 75 CPU-minutes at tt, above the 45 at which the supply bench's two
 conversions a corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded
@@ -148,14 +154,41 @@ of about 1.5 times its CPU time. The CI run (.ci/run on a clean clone with an em
 the machine, 2026-12-21) took 80 minutes on 8 cores and ended with SIGNOFF OPEN, every open item on the pending
 list; the conversions set its length. The CI run of the previous landing took 84 minutes.
 
-## 5 Layout of the repository
+## 5 Drawn core
+
+The ring, coarse counter and latch bank are drawn by scripts/core_layout.tcl, which Magic runs in batch
+(`make core`, into build/core/). It reads each block's devices, sizes and nets from its schematic in cells/,
+places the kit's generated devices and wires them. A block is a row of columns, the n-th PMOS of a group over
+the n-th NMOS, with one metal2 track a net in the channel between the rows, reached on metal1. Where the wires
+of two nets come down and up one column, the NMOS net takes the lower track, and a PMOS and an NMOS share a
+column only when that order stays free of cycles. Substrate and well taps run the length of the block. The
+ring is a row of such cells, a stage and its two phase buffers in each, in the order 1 5 2 4 3 with a dummy
+buffer pair at the left end, joined on metal5. The ten phase wires are drawn to one length and carry the same
+dummy load, and the latch bank's three clock branches each drive six neighbouring samplers over tracks of one
+length. Ports are labelled at the block's edge: supplies, enables, clocks and data inputs on the left,
+outputs on the right.
+
+The table below gives the size of each drawn block (signoff/core.toml, CI run).
+
+| Block | MOS | Size | Area |
+|---|---|---|---|
+| ring | 135, and 8 dummies | 129.8 x 20.8 um | 2708 um2 |
+| coarse_counter | 130 | 108.1 x 17.9 um | 1936 um2 |
+| latch_bank | 206 | 168.6 x 23.6 um | 3991 um2 |
+
+signoff/core.toml judges the drawn blocks: DRC in the kit's KLayout deck, LVS by Magic and netgen against
+cells/, and the ring alone on its extracted netlist at 8.14 uA, the V-to-I's output midway between the
+references. A planted fault lands ph3 and ph4 on each other's sampler and must fail LVS of the latch bank.
+doc/core_layout.png is the plot of the three blocks (`make core-plot`, scripts/core_plot.py, from the GDS).
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level |
 | rtl/ | Logic in SystemVerilog, with the generated curve constants |
 | benches/ | ngspice decks of the rows and of the design checks |
-| scripts/ | Tcl scripts, the curve fit among them |
+| scripts/ | Tcl scripts, the curve fit and the layout of the drawn core among them, and the core's plot |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the project's own measurements and logic |
 | doc/ | Datasheet, design review and design notes |
