@@ -121,13 +121,13 @@ as the README gives them with the runs that made them.
      - not yet available (the model is not built)
    * - Error of one conversion at tt, ss_cold (-40 C, 1.08 V) and ff_hot (125 C, 1.32 V), transistors
      - ±4.5 C
-     - 0.00, 0.00 and -0.19 C
+     - 0.00, 0.00 and -0.31 C
    * - Code change from 1.08 to 1.32 V at 27 C
      - ±1.0 C
      - +0.75 C at tt, +0.19 C at ss and +0.88 C at ff, on an earlier netlist (README, section 1)
    * - Supply current while converting, tt
      - 200 uA
-     - 73.9 uA (50.3 uA at ss_cold, 137.5 uA at ff_hot)
+     - 73.6 uA (50.1 uA at ss_cold, 137.5 uA at ff_hot)
    * - Detector count against the ring's own steps, every sample of a window, with mismatch
      - ±1 step
      - -1 to +1 step, 48 to 202 MHz, and at four crossed corners up to 215 MHz

@@ -80,14 +80,14 @@ rule.
      - medium
      - Whole-macro benches start from the operating point with en high and start at 0.2 us; the supply
        bench runs its two conversions side by side.
-     - CPU time and the CI time are recorded in the README: 68 to 79 CPU-minutes a conversion and 15 to 16
-       a detector window, and 80 minutes for the whole CI run (CI run, 2026-12-21). The finding stands in
+     - CPU time and the CI time are recorded in the README: 73 to 86 CPU-minutes a conversion and 15 to 18
+       a detector window, and 88 minutes for the whole CI run (CI run, 2026-12-21). The finding stands in
        part: the supply bench leaves the CI (see C2)
    * - R9
      - Count quantization up to 0.45 C with 880 steps between the references.
      - low
      - Booked as a random term of 0.34 C; N2 - N1 of at least 880 at the slowest corner.
-     - Conversion bench prints span_steps at every corner: 1044 at tt, 971 at ss_cold, 1170 at ff_hot
+     - Conversion bench prints span_steps at every corner: 1044 at tt, 971 at ss_cold, 1171 at ff_hot
        (CI run, 2026-12-21)
    * - R10
      - ff_hot: a 12-bit code wraps at 127.94 C, so 128 C reads -127 C.
@@ -247,14 +247,14 @@ findings with the same columns. No limit was eased.
      - high
      - At most 45 CPU-minutes a conversion, the longest rows first, the supply command's second process
        counted as a core.
-     - README, section 4: the conversions cost 68 to 79 CPU-minutes, so the 45-minute line is missed and
-       the supply bench leaves the CI; the whole CI run took 80 minutes on 8 cores (CI run, 2026-12-21)
+     - README, section 4: the conversions cost 73 to 86 CPU-minutes, so the 45-minute line is missed and
+       the supply bench leaves the CI; the whole CI run took 88 minutes on 8 cores (CI run, 2026-12-21)
    * - C3
      - ngspice sets the step bound once a run, so the bound holds while the ring stands still.
      - medium
      - The bound holds all run; a time point's cost is cut by a leaner netlist and a ring that needs fewer
        Newton iterations.
-     - Conversion CPU time at tt: 74 CPU-minutes for 9.9 us with the ring running 105 of 153 cycles
+     - Conversion CPU time at tt: 78 CPU-minutes for 9.9 us with the ring running 105 of 153 cycles
        (CI run, 2026-12-21), against about 79 estimated for the first cut gated; the 43% cut per point is
        not reached
    * - C4
@@ -262,12 +262,11 @@ findings with the same columns. No limit was eased.
        run, and a truth taken at the bench's clock shifts the count by 1.5 steps a ns of clock delay.
      - medium
      - The detector bench compares the running count with the ring's steps at all 33 samples of a window,
-       with the truth instants taken at the samplers' clock node.
+       with the truth instants taken at the samplers' clock node, counted from a quarter cycle after the
+       window's flag so that a slower clock tree cannot move them by a cycle.
      - Detector bench (row detector_count), 33 comparisons a window with the ring swept from about 48 to
-       202 MHz: -1 to +1 steps in all 15 runs (five mismatch samples at each corner), the first sample after
-       the restart off by 0 or 1 step like the others (``signoff sim benches/records.toml detector``,
-       2026-12-21). In the CI run the detector runs timed out at 20 minutes under extra load; they have 30
-       now
+       202 MHz: -1 to +1 steps in all 15 runs (five mismatch samples at each corner), 15 to 18 CPU-minutes
+       a run (CI run, 2026-12-21)
    * - C5
      - start held high while en rises relaunches while the bias is still starting; the first window reads
        10% low and the result about 10 C high inside every check.

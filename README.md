@@ -42,8 +42,8 @@ on the same day.
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
 | conversion_typical | ±4.5 C at tt | 0.00 C (code 432 at 27 C), N2 - N1 = 1044 | schematic | CI run |
-| conversion | ±4.5 C at each corner | 0.00 C at tt, 0.00 C at ss_cold (-40 C, 1.08 V), -0.19 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1044, 971 and 1170 | schematic | CI run |
-| supply_current | 200 uA at tt | 73.9 uA from start to done (50.3 uA at ss_cold, 137.5 uA at ff_hot) | schematic | CI run |
+| conversion | ±4.5 C at each corner | 0.00 C at tt, 0.00 C at ss_cold (-40 C, 1.08 V), -0.31 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1044, 971 and 1171 | schematic | CI run |
+| supply_current | 200 uA at tt | 73.6 uA from start to done (50.1 uA at ss_cold, 137.5 uA at ff_hot) | schematic | CI run |
 | supply_change | ±1.0 C at 27 C | +0.75 C at tt (code 431 at 1.08 V, 443 at 1.32 V), +0.19 C at ss (435, 438), +0.88 C at ff (433, 447), on the netlist before the V-to-I's cascode bias, the OTA's cascoded tail, the strong-inversion mirror and ref_cm at 0.50 V; not rerun since. Pending: the bench leaves the CI (section 4) | schematic | `make supply`: `signoff sim benches/records.toml supply --corner tt,ss_cold,ff_hot --at temp=27` |
 | detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept from 48 to 202 MHz; the first sample after the ring's restart is off by 0 or 1 step like the others | schematic | CI run |
 | ring_linearity | 0.5 C | 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed after three attempts (doc/design_notes.rst, section 1.5) | schematic | CI run |
@@ -138,9 +138,9 @@ The table below gives the CPU time of the benches on this machine, one thread a 
 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
-| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | 74 CPU-minutes at tt, 68 at ss_cold, 79 at ff_hot | the conversion runs of the CI run, eight runs sharing the eight cores |
+| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | 78 CPU-minutes at tt, 73 at ss_cold, 86 at ff_hot | the conversion runs of the CI run, eight runs sharing the eight cores |
 | supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
-| detector (ring, counter, latch bank, logic) | 3.6 us, one window | 15 to 16 CPU-minutes | the CI run |
+| detector (ring, counter, latch bank, logic) | 3.6 us, one window | 15 to 18 CPU-minutes | the CI run |
 | linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
 | startup, stability | 9 points each | under a minute | the CI run |
 | vtoi, pair_mirror | six and 19 operating points | about 15 CPU-seconds a run | `signoff sim` of each with `--samples 20` |
@@ -151,8 +151,8 @@ conversions a corner would fit in the CI beside the conversion rows. The supply 
 make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
 in signoff/pending with that reason. The conversion and detector rows run in the CI, each bench with minutes
 of about 1.5 times its CPU time. The CI run (.ci/run on a clean clone with an empty HOME, nothing else on
-the machine, 2026-12-21) took 80 minutes on 8 cores and ended with SIGNOFF OPEN, every open item on the pending
-list; the conversions set its length. The CI run of the previous landing took 84 minutes.
+the machine, 2026-12-21) took 88 minutes on 8 cores and ended with SIGNOFF OPEN for both configurations, every open item on the
+pending list; the conversions set its length. The CI run of the previous landing took 80 minutes.
 
 ## 5 Drawn core
 
