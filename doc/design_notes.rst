@@ -384,8 +384,12 @@ three clock branches of the latch bank. The detector bench at ss_cold without mi
 signoff/loctherm.toml detector --corner ss_cold --samples 0`` on a copy that gives the block its layout), where
 the schematics read -1 step, missed with either block extracted: -11 steps with the extracted counter and +6 with the
 extracted latch bank, both first near the end of the window, where the ring runs at about 178 MHz, and -42
-steps with both. Both blocks must be sized for these loads, or drawn tighter, before the macro's rows can
-move to them.
+steps with both. Two sizings were tried on copies with the same bench. With the counter's clock inverters
+three times wider (1.5/3 um), its output stages doubled (1.2/2.4 um) and the ring's dummy loads widened to
+match, the extracted counter read -1 step. With the latch bank's root inverter doubled and its branch
+inverters three times wider, the extracted latch bank still read -7 steps (-7 with both), so its miss does
+not come from the edges of its clocks. Neither sizing is in cells/ yet, since the whole-macro rows have not
+run on it.
 
 Failures met while drawing are kept with their fixes.
 
