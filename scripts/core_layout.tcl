@@ -161,8 +161,8 @@ proc instance {block element} {
 # Devices from the kit's generators
 # ======================================================================
 
-# Generates a device cell once per size and reads back its diffusion,
-# its two contacts and its gate contact from the saved cell. Gate
+# Generates a device cell once per size and reads back the height of its
+# diffusion, its two contacts and its gate contact from the saved cell. Gate
 # contacts face the channel: below a PMOS, above an NMOS.
 proc device_cell {model width length} {
     global shapes
@@ -199,20 +199,16 @@ proc device_cell {model width length} {
         }
     }
 
-    set left 1e9
-    set right -1e9
     set low 1e9
     set high -1e9
     foreach item $rects {
         lassign $item layer x1 y1 x2 y2
         if {[regexp {diff} $layer]} {
-            set left  [expr {min($left, $x1)}]
-            set right [expr {max($right, $x2)}]
-            set low   [expr {min($low, $y1)}]
-            set high  [expr {max($high, $y2)}]
+            set low  [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
         }
     }
-    set shape [dict create cell $cell left $left right $right low $low high $high]
+    set shape [dict create cell $cell low $low high $high]
     foreach terminal {D S G} {
         lassign [dict get $labels $terminal] x y
         foreach item $rects {
@@ -509,28 +505,15 @@ proc draw_block {name groups ports left_ports matched {exposed {}} {frame {}}} {
         }
     }
 
-    # nets that must lie below others, from wires that meet in a column
+    # nets that must lie below others, from the columns placed above
     set below [dict create]
     dict for {net list} $terminals {
         dict set below $net {}
     }
-    dict for {upper_net upper_list} $terminals {
-        foreach upper_item $upper_list {
-            lassign $upper_item side upper_x
-            if {$side ne "upper"} {
-                continue
-            }
-            dict for {lower_net lower_list} $terminals {
-                if {$lower_net eq $upper_net} {
-                    continue
-                }
-                foreach lower_item $lower_list {
-                    lassign $lower_item side lower_x
-                    if {$side eq "lower" && abs($upper_x - $lower_x) < $stub_pitch - 0.01
-                        && $lower_net ni [dict get $below $upper_net]} {
-                        dict lappend below $upper_net $lower_net
-                    }
-                }
+    dict for {lower uppers} $above {
+        foreach upper $uppers {
+            if {$lower ni [dict get $below $upper]} {
+                dict lappend below $upper $lower
             }
         }
     }
@@ -742,35 +725,35 @@ proc draw_ring {} {
 
     # cells in a row, drawn twice so that all share the tallest frame
     set frame [dict create]
-    foreach pass {first second} {
-    set points [dict create]
-    set cursor 0
-    set placed {}
-    foreach cell $cells {
-        lassign $cell name groups
-        set exposed {vdd vss}
-        foreach group $groups {
-            foreach device $group {
-                foreach net [lrange $device 4 6] {
-                    if {([llength [dict get $owners $net]] > 1 || $net in $ports) && $net ni $exposed} {
-                        lappend exposed $net
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set points [dict create]
+        set cursor 0
+        set placed {}
+        foreach cell $cells {
+            lassign $cell name groups
+            set exposed {vdd vss}
+            foreach group $groups {
+                foreach device $group {
+                    foreach net [lrange $device 4 6] {
+                        if {([llength [dict get $owners $net]] > 1 || $net in $ports) && $net ni $exposed} {
+                            lappend exposed $net
+                        }
                     }
                 }
             }
-        }
-        set drawn [draw_block $name $groups {} {} {} $exposed $frame]
-        lappend placed [list $name $cursor]
-        dict for {net where} [dict get $drawn points] {
-            lassign $where x y
-            dict lappend points $net [list [expr {$cursor + $x}] $y]
-        }
-        set cursor [expr {$cursor + [dict get $drawn width]}]
-        foreach key {tracks reach_lower reach_upper} {
-            if {![dict exists $frame $key] || [dict get $drawn $key] > [dict get $frame $key]} {
-                dict set frame $key [dict get $drawn $key]
+            set drawn [draw_block $name $groups {} {} {} $exposed $frame]
+            lappend placed [list $name $cursor]
+            dict for {net where} [dict get $drawn points] {
+                lassign $where x y
+                dict lappend points $net [list [expr {$cursor + $x}] $y]
+            }
+            set cursor [expr {$cursor + [dict get $drawn width]}]
+            foreach key {tracks reach_lower reach_upper} {
+                if {![dict exists $frame $key] || [dict get $drawn $key] > [dict get $frame $key]} {
+                    dict set frame $key [dict get $drawn $key]
+                }
             }
         }
-    }
     }
     set width $cursor
     load ring
@@ -845,7 +828,6 @@ proc draw_ring {} {
         }
         set first [expr {$first + [llength $ends]}]
     }
-    set ends [lrepeat $first 0]
 
     # tracks, risers and via stacks
     dict for {net list} $points {
@@ -867,7 +849,7 @@ proc draw_ring {} {
     label_ports $ports $left_ports $spans $track_y metal5
 
     select top cell
-    puts "ring: [llength $cells] cells, [llength $ends] metal5 tracks, [box width] x [box height] um"
+    puts "ring: [llength $cells] cells, $first metal5 tracks, [box width] x [box height] um"
     save ring
     gds write ring.gds
 }
