@@ -81,7 +81,7 @@ rule.
      - Whole-macro benches start from the operating point with en high and start at 0.2 us; the supply
        bench runs its two conversions side by side.
      - CPU time and the CI time are recorded in the README: 73 to 86 CPU-minutes a conversion and 15 to 18
-       a detector window, and 88 minutes for the whole CI run (CI run, 2026-12-21). The finding stands in
+       a detector window, and 80 to 88 minutes for the whole CI run (two CI runs, 2026-12-21). The finding stands in
        part: the supply bench leaves the CI (see C2)
    * - R9
      - Count quantization up to 0.45 C with 880 steps between the references.
@@ -248,7 +248,7 @@ findings with the same columns. No limit was eased.
      - At most 45 CPU-minutes a conversion, the longest rows first, the supply command's second process
        counted as a core.
      - README, section 4: the conversions cost 73 to 86 CPU-minutes, so the 45-minute line is missed and
-       the supply bench leaves the CI; the whole CI run took 88 minutes on 8 cores (CI run, 2026-12-21)
+       the supply bench leaves the CI; the whole CI run took 80 to 88 minutes on 8 cores (CI run, 2026-12-21)
    * - C3
      - ngspice sets the step bound once a run, so the bound holds while the ring stands still.
      - medium

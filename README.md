@@ -138,7 +138,7 @@ The table below gives the CPU time of the benches on this machine, one thread a 
 
 | Bench | Simulated | CPU time | Run |
 |---|---|---|---|
-| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | 78 CPU-minutes at tt, 73 at ss_cold, 86 at ff_hot | the conversion runs of the CI run, eight runs sharing the eight cores |
+| conversion (whole macro, 772 MOS) | 9.9 us, the ring running 105 of 153 cycles | 69 to 78 CPU-minutes at tt, 63 to 73 at ss_cold, 78 to 86 at ff_hot (two CI runs) | the conversion runs of the CI run, eight runs sharing the eight cores |
 | supply (two conversions side by side) | 2 x 9.9 us | about 78 CPU-minutes each at tt | the supply run of section 1 |
 | detector (ring, counter, latch bank, logic) | 3.6 us, one window | 15 to 18 CPU-minutes | the CI run |
 | linearity | 5 x 0.4 us | about 10 minutes of wall time under the CI run's load | the CI run |
@@ -151,7 +151,7 @@ conversions a corner would fit in the CI beside the conversion rows. The supply 
 make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
 in signoff/pending with that reason. The conversion and detector rows run in the CI, each bench with minutes
 of about 1.5 times its CPU time. The CI run (.ci/run on a clean clone with an empty HOME, nothing else on
-the machine, 2026-12-21) took 88 minutes on 8 cores and ended with SIGNOFF OPEN for both configurations, every open item on the
+the machine, 2026-12-21) took 80 minutes on 8 cores (88 minutes in an earlier run of the same day) and ended with SIGNOFF OPEN for both configurations, every open item on the
 pending list; the conversions set its length. The CI run of the previous landing took 80 minutes.
 
 ## 5 Drawn core
