@@ -38,12 +38,12 @@ build/rtl/detector_probe.vvp: benches/detector_probe.sv rtl/loctherm_cosim.sv $(
 
 core: $(CORE_GDS)
 
-$(CORE_GDS) &: scripts/core_layout.tcl $(CORE_CELLS:%=cells/%.sp)
+$(CORE_GDS) &: scripts/core_layout.tcl
 	rm -rf build/core
 	mkdir -p build/core
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/core_layout.tcl > build/core/layout.log 2>&1 \
 	  || { cat build/core/layout.log; exit 1; }
-	grep ' devices, \| cells, ' build/core/layout.log
+	grep ' um$$' build/core/layout.log
 	for gds in $(CORE_GDS); do test -s $$gds || { echo "core: $$gds was not written"; exit 1; }; done
 
 # The datasheet's plot of the drawn core, committed with this rule
