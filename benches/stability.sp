@@ -25,9 +25,10 @@ rinn     inn_src  inn  1k
 
 xdut     vdd  0  en  pbias  nbias  inp  inn  iout  vtoi
 
-* diode-connected PMOS like the ring input, with an ammeter
-vmeter   vdd  load_src  0
-xload    iout  iout  load_src  load_src  sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* the stopped ring's input, with an ammeter
+vring_on ring_on  0     0
+vmeter   ictl     iout  0
+xring    vdd  0  en  ring_on  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
 
 * ======================================================================
 * Loop injections

@@ -8,6 +8,8 @@ Bias start-up from a supply ramp and from power-down
 * settles at 0.36 us at both bounds. The bench has no ring, so it takes gear.
 .option method=gear
 
+.include cells/vtoi.sp
+
 * ======================================================================
 * Run 1: supply ramp, en tied to the supply
 * ======================================================================
@@ -16,11 +18,12 @@ vramp        ramp_src   0        pwl(0 0 1u {vdd})
 rramp        ramp_src   vdd_r    10
 xbias_r      vdd_r      0        vdd_r  pbias_r nbias_r bias
 
-* loads: pair mirror reference and cascode bias, OTA tails and folds
-xload_pn_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_pc_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_on_r   vdd_r      nbias_r  0      0      sg13_lv_nmos w=1u l=2u ng=1 m=8 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_op_r   0          pbias_r  vdd_r  vdd_r  sg13_lv_pmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* next stages: the pair in its reset state, the V-to-I on the pair, the
+* stopped ring's input
+rsel0_r      vdd_r      sel0_r   1k
+xpair_r      vdd_r      0        pbias_r nbias_r sel0_r 0 0 0 0 0 0 0 0 0 0 sense_a_r sense_b_r pair
+xvtoi_r      vdd_r      0        vdd_r  pbias_r nbias_r sense_a_r sense_b_r ictl_r vtoi
+xring_r      vdd_r      0        vdd_r  0 ictl_r ph0_r ph1_r ph2_r ph3_r ph4_r ph5_r ph6_r ph7_r ph8_r ph9_r ring
 
 * sense copies
 xsense_p_r   p_drain_r  pbias_r  vdd_r  vdd_r  sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -38,11 +41,12 @@ ven          en_src     0        pwl(0 0 1u 0 1.0001u {vdd})
 ren          en_src     en_e     1k
 xbias_e      vdd_e      0        en_e   pbias_e nbias_e bias
 
-* loads: pair mirror reference and cascode bias, OTA tails and folds
-xload_pn_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_pc_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_on_e   vdd_e      nbias_e  0      0      sg13_lv_nmos w=1u l=2u ng=1 m=8 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xload_op_e   0          pbias_e  vdd_e  vdd_e  sg13_lv_pmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* next stages: the pair in its reset state, the V-to-I on the pair, the
+* stopped ring's input
+rsel0_e      en_e       sel0_e   1k
+xpair_e      vdd_e      0        pbias_e nbias_e sel0_e 0 0 0 0 0 0 0 0 0 0 sense_a_e sense_b_e pair
+xvtoi_e      vdd_e      0        en_e  pbias_e nbias_e sense_a_e sense_b_e ictl_e vtoi
+xring_e      vdd_e      0        en_e  0 ictl_e ph0_e ph1_e ph2_e ph3_e ph4_e ph5_e ph6_e ph7_e ph8_e ph9_e ring
 
 * sense copies
 xsense_p_e   p_drain_e  pbias_e  vdd_e  vdd_e  sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

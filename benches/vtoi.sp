@@ -50,9 +50,10 @@ xpair    vdd  0  pbias  nbias  sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  s
 * References and input switch
 * ======================================================================
 
-* ref_cm as in the whole-macro benches; ref_lo is moved by the measurement
-vcm      cm_src    0  0.500
-vlo      lo_src    0  0.540
+* ref_cm as in the whole-macro benches; ref_lo rides on it and is moved by
+* the measurement
+vcm      cm_src    0       0.500
+vlo      lo_src    cm_src  0.040
 vhi      hi_src    0  0.572
 rcm      cm_src    ref_cm  100
 rlo      lo_src    ref_lo  100
@@ -74,9 +75,10 @@ xswitch  vdd  0  s_lo  s_hi  s_pair  ref_lo  ref_hi  ref_cm  sense_a  sense_b  i
 
 xvtoi    vdd  0  en  pbias  nbias  inp  inn  iout  vtoi
 
-* diode-connected PMOS like the ring input, with an ammeter
-vmeter   vdd   load_src  0
-xload    iout  iout  load_src  load_src  sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* the stopped ring's input, with an ammeter
+vring_on ring_on  0     0
+vmeter   ictl     iout  0
+xring    vdd  0  en  ring_on  ictl  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9  ring
 
 * die temperature as a node
 btemp    tdie  0  v=temper
@@ -101,7 +103,10 @@ let gain_ua_per_mv    = 0
 let mode_change_mv    = 0
 let mode_change_c     = 0
 let level             = 0
-let low               = 0
+let offset            = 0
+let sweep_start       = 0
+let sweep_stop        = 0
+let sweep_step        = 0
 let top_error_low_mv  = 0
 let top_error_high_mv = 0
 let bottom_error_low_mv    = 0
@@ -137,16 +142,18 @@ end
 * so each one is checked against the input it was given.
 alter vs_pair dc = 0
 alter vs_lo   dc = $&supply
-let level[0]    = ref_cm_v + dvbe_mv * 1e-3
-alter vlo dc = $&level
+let offset[0]   = dvbe_mv * 1e-3
+let level[0]    = ref_cm_v + offset
+alter vlo dc = $&offset
 op
 if abs(v(inp) - level) > 1e-3
   echo "vtoi: an operating point failed"
   quit 1
 end
 let iout_ref_ua[0] = i(vmeter) * 1e6
-let level[0] = level + 1e-3
-alter vlo dc = $&level
+let level[0]  = level + 1e-3
+let offset[0] = offset + 1e-3
+alter vlo dc = $&offset
 op
 if abs(v(inp) - level) > 1e-3
   echo "vtoi: an operating point failed"
@@ -163,43 +170,45 @@ let mode_change_mv[0] = (iout_pair_ua - iout_ref_ua) / gain_ua_per_mv
 let mode_change_c[0]  = mode_change_mv / slope_mv_per_c
 
 * Forcing at the ends of the input range, 0.55 and 0.93 V on the positive
-* input with the pair's ΔVbe between the inputs
-let level[0] = 0.55
-let low[0]   = level - dvbe_mv * 1e-3
-alter vlo dc = $&level
-alter vcm dc = $&low
-op
-if abs(v(inp) - level) > 1e-3
-  echo "vtoi: an operating point failed"
+* input with the pair's ΔVbe between the inputs, then the sink cascode
+* margin with the negative input at 0.40 V. Each is walked from 0.55 V by a
+* DC sweep, so every point starts from the one before; a lone operating
+* point at 0.40 V after one at 0.93 V failed on some mismatch samples.
+let offset[0] = dvbe_mv * 1e-3
+alter vlo dc = $&offset
+let sweep_start[0] = 0.55 - offset
+let sweep_stop[0]  = 0.93 - offset
+let sweep_step[0]  = (sweep_stop - sweep_start) / 19
+* half a step past the end, so rounding keeps the last point
+let sweep_stop[0]  = sweep_stop + sweep_step / 2
+save all @n.xvtoi.xmsc.nsg13_lv_nmos[vds] @n.xvtoi.xmsc.nsg13_lv_nmos[vdss]
+dc vcm $&sweep_start $&sweep_stop $&sweep_step
+let last = length(v(inp)) - 1
+if abs(v(inp)[0] - 0.55) > 1e-3
+  echo "vtoi: the sweep did not start at 0.55 V"
   quit 1
 end
-let top_error_low_mv[0]    = (v(xvtoi.top) - v(inp)) * 1e3
-let bottom_error_low_mv[0] = (v(xvtoi.bot) - v(inn)) * 1e3
-let level[0] = 0.93
-let low[0]   = level - dvbe_mv * 1e-3
-alter vlo dc = $&level
-alter vcm dc = $&low
-op
-if abs(v(inp) - level) > 1e-3
-  echo "vtoi: an operating point failed"
+if abs(v(inp)[last] - 0.93) > 1e-3
+  echo "vtoi: the sweep did not reach 0.93 V"
   quit 1
 end
-let top_error_high_mv[0]    = (v(xvtoi.top) - v(inp)) * 1e3
-let bottom_error_high_mv[0] = (v(xvtoi.bot) - v(inn)) * 1e3
+let top_error_low_mv[0]     = (v(xvtoi.top)[0] - v(inp)[0]) * 1e3
+let bottom_error_low_mv[0]  = (v(xvtoi.bot)[0] - v(inn)[0]) * 1e3
+let top_error_high_mv[0]    = (v(xvtoi.top)[last] - v(inp)[last]) * 1e3
+let bottom_error_high_mv[0] = (v(xvtoi.bot)[last] - v(inn)[last]) * 1e3
 let top_error_change_mv[0]    = top_error_high_mv - top_error_low_mv
 let bottom_error_change_mv[0] = bottom_error_high_mv - bottom_error_low_mv
 
-* Sink cascode margin with the negative input at 0.40 V
-let low[0]   = 0.40
-let level[0] = low + dvbe_mv * 1e-3
-alter vlo dc = $&level
-alter vcm dc = $&low
-op
-if abs(v(inp) - level) > 1e-3
-  echo "vtoi: an operating point failed"
+let sweep_stop[0] = 0.40
+let sweep_step[0] = (sweep_stop - sweep_start) / 10
+let sweep_stop[0] = sweep_stop + sweep_step / 2
+dc vcm $&sweep_start $&sweep_stop $&sweep_step
+let last = length(v(inn)) - 1
+if abs(v(inn)[last] - 0.40) > 1e-3
+  echo "vtoi: the sweep did not reach 0.40 V"
   quit 1
 end
-let cascode_margin_mv[0] = (@n.xvtoi.xmsc.nsg13_lv_nmos[vds] - @n.xvtoi.xmsc.nsg13_lv_nmos[vdss]) * 1e3
+let cascode_margin_mv[0] = (@n.xvtoi.xmsc.nsg13_lv_nmos[vds][last] - @n.xvtoi.xmsc.nsg13_lv_nmos[vdss][last]) * 1e3
 
 echo "dvbe_mv = $&dvbe_mv"
 echo "pair_high_v = $&pair_high_v"

@@ -32,14 +32,14 @@ xms4   vcn    en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p
 
 * PMOS cascode gate vcp
 xmb6   vcp    nl     vss    vss  sg13_lv_nmos  w=8u      l=8u     ng=1  ad=2.4p    as=2.4p    pd=16.6u ps=16.6u  $ 1 uA from nl
-xmb7   vcp    vcp    rcp    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ half the density of xm7
-xmb8   rcp    vcp    vdd    vdd  sg13_lv_pmos  w=0.5u    l=1u     ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ triode, puts xm4 and xm5 just into saturation
+xmb7   vcp    vcp    rcp    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ four times the density of xm7
+xmb8   rcp    vcp    vdd    vdd  sg13_lv_pmos  w=0.5u    l=2.1u   ng=1  ad=0.15p   as=0.15p   pd=1.6u  ps=1.6u   $ triode, splits the fold's headroom between xm5 and the top output's xm7
 
 * tail cascode gate vct
 xmb9   psw9   pbias  vdd    vdd  sg13_lv_pmos  w=2u      l=2u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ pbias unit copy, 1 uA
 xms5   vct    en_on  psw9   vss  sg13_lv_nmos  w=1u      l=0.13u  ng=1  ad=0.3p    as=0.3p    pd=2.6u  ps=2.6u   $ enable, an NMOS because vct sits low
 xmb10  vct    vct    rct    vss  sg13_lv_nmos  w=16u     l=2u     ng=2  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ half of xm1c at half its current
-xmb11  rct    vct    vss    vss  sg13_lv_nmos  w=1.5u    l=3u     ng=1  ad=0.45p   as=0.45p   pd=3.6u  ps=3.6u   $ triode, holds xm1 about 10 mV into saturation
+xmb11  rct    vct    vss    vss  sg13_lv_nmos  w=3u      l=3u     ng=1  ad=0.9p    as=0.9p    pd=6.6u  ps=6.6u   $ triode, holds xm1c 40 mV into saturation at ff, 125 C
 xms6   vct    en_b   vss    vss  sg13_lv_nmos  w=0.3u    l=0.13u  ng=1  ad=0.09p   as=0.09p   pd=1.2u  ps=1.2u   $ off: vct at vss
 
 * ======================================================================
@@ -61,10 +61,10 @@ xm3    fr     inn    tail   vss  sg13_lv_nmos  w=8u      l=0.5u   ng=1  ad=2.4p 
 * 125 C is too low to keep a cascoded NMOS mirror saturated. The output
 * branches carry half of the folding current. A smaller share buys gain
 * but lowers the folding pole toward the top loop's crossover.
-xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 2 uA, low density for a high output ceiling
-xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=4u      l=1u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 2 uA, matches xm4
-xm6    mir    vcp    fl     vdd  sg13_lv_pmos  w=2u      l=1u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1 uA, large because its offset reaches the input
-xm7    out    vcp    fr     vdd  sg13_lv_pmos  w=2u      l=1u     ng=1  ad=0.6p    as=0.6p    pd=4.6u  ps=4.6u   $ 1 uA, matches xm6
+xm4    fl     mir    vdd    vdd  sg13_lv_pmos  w=0.6u    l=1.2u   ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ 2 uA, dense so that its gate leaves room for xm6
+xm5    fr     mir    vdd    vdd  sg13_lv_pmos  w=0.6u    l=1.2u   ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ 2 uA, matches xm4
+xm6    mir    vcp    fl     vdd  sg13_lv_pmos  w=16u     l=1u     ng=1  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1 uA, weak inversion for the least saturation voltage
+xm7    out    vcp    fr     vdd  sg13_lv_pmos  w=16u     l=1u     ng=1  ad=4.8p    as=4.8p    pd=32.6u ps=32.6u  $ 1 uA, matches xm6
 
 * NMOS cascoded sinks
 xm8    mir    vcn    snl    vss  sg13_lv_nmos  w=4u      l=4u     ng=1  ad=1.2p    as=1.2p    pd=8.6u  ps=8.6u   $ 1 uA, long for output resistance

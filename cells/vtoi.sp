@@ -80,7 +80,7 @@ xma4   vco    ma     vss    vss  sg13_lv_nmos  w=1u      l=4u     ng=1  ad=0.3p 
 * must not sit in its knee at -40 C, because the sink drain moves by a few
 * millivolts between the two modes and the copy ratio would follow it.
 xmcp   vcs    gdrv   vdd    vdd  sg13_lv_pmos  w=0.75u   l=8u     ng=1  ad=0.225p  as=0.225p  pd=2.1u  ps=2.1u   $ xmdrv at twice its length, a quarter of the sink current
-xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=1.9u    l=8u     ng=1  ad=0.57p   as=0.57p   pd=4.4u  ps=4.4u   $ 17 times the density of xmsc, sets the sink drain
+xmb2   vcs    vcs    rcs    vss  sg13_lv_nmos  w=2.1u    l=8u     ng=1  ad=0.63p   as=0.63p   pd=4.8u  ps=4.8u   $ 15 times the density of xmsc, sets the sink drain
 xrc1   rcs    rc     vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, first half
 xrc2   rc     vss    vss         rppd          w=1u      l=106u                                                  $ four times the sink resistor, second half
 
