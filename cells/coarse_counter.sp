@@ -20,8 +20,8 @@ xmpn       y        ckb      vss      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=
 xmhp       c        y        vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
 xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
 xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmon       q        qb       vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ output, drives logic, copy and sampler
-xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives logic, copy and sampler
+xmon       q        qb       vss      vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u  $ output, drives logic, copy and sampler
+xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u  $ output, drives logic, copy and sampler
 
 .ends coarse_counter_flop
 
