@@ -17,11 +17,11 @@ xman       a        d        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0
 xmfp       b        ckb      vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
 xmep       y        x        b        vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
 xmpn       y        ckb      vss      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmhp       c        y        vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, weak pull-up limits the glitch
-xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ hold stage, pull-down
-xmon       q        qb       vss      vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u  $ output, drives logic, copy and sampler
-xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u  $ output, drives logic, copy and sampler
+xmhp       c        y        vdd      vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u  $ hold stage, series pull-up sized for qb rising in time
+xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u  $ hold stage, series pull-up sized for qb rising in time
+xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ hold stage, pull-down into the wider output gates
+xmon       q        qb       vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives about 30 fF of drawn wiring and the latch bank
+xmop       q        qb       vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.72p as=0.72p pd=5.4u ps=5.4u  $ output, drives about 30 fF of drawn wiring and the latch bank
 
 .ends coarse_counter_flop
 
@@ -36,11 +36,26 @@ xmop       q        qb       vdd      vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0
 * ======================================================================
 
 * The flip-flops take the falling edge of the inverted phase, so each
-* phase carries the one small gate that the ring copies as a dummy.
-xmka0n     ckb0    ph0     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph0, copied as ring dummy
-xmka0p     ckb0    ph0     vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph0, copied as ring dummy
-xmka5n     ckb5    ph5     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph5, copied as ring dummy
-xmka5p     ckb5    ph5     vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph5, copied as ring dummy
+* phase carries the one small gate that the ring copies as a dummy. Two
+* buffers follow it to drive the drawn clock wire and eight clock gates a
+* branch; they add about 50 ps at ss_cold.
+xmka0n     cka0     ph0      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph0, copied as ring dummy
+xmka0p     cka0     ph0      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph0, copied as ring dummy
+xmkb0n     ckc0     cka0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ buffer, a third of the last stage's gate
+xmkb0p     ckc0     cka0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ buffer, a third of the last stage's gate
+xmkc0an    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc0ap    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc0bn    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc0bp    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
+
+xmka5n     cka5     ph5      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph5, copied as ring dummy
+xmka5p     cka5     ph5      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph5, copied as ring dummy
+xmkb5n     ckc5     cka5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ buffer, a third of the last stage's gate
+xmkb5p     ckc5     cka5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ buffer, a third of the last stage's gate
+xmkc5an    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc5ap    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc5bn    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc5bp    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
 
 * ======================================================================
 * Next state

@@ -121,19 +121,24 @@ proc draw_ring {} {
 # metal2 tracks, the PMOS with their diffusion bottoms on one line, and the
 # n-well taps under the vdd rail at the top. A column holds a PMOS over an
 # NMOS at one x. Inside the channel metal1 runs vertically only: gates at
-# the column's x, sources and drains 0.39 um to either side.
-set cc_row      9.20
-set cc_nmos_top 1.50
-set cc_pmos_bot 6.40
-set cc_well_bot 4.00
-set cc_height   8.94
+# the column's x, sources and drains 0.39 um to either side. The frame
+# takes an NMOS of up to 1.2 um and a PMOS of up to 2.4 um.
+set cc_row      11.40
+set cc_nmos_top 1.95
+set cc_pmos_bot 7.69
+set cc_well_bot 4.80
+set cc_height   11.14
+set cc_vdd_rail 10.75
 set cc_flop     7.20
 set cc_mux      3.40
-set cc_output   {0.8 1.6}
+set cc_output   {1.2 2.4}
+set cc_hold     {0.6 0.9}
 set cc_clock    {0.5 1.0}
+set cc_buffer   {1.0 2.0}
 
+# Tracks 3 to 7 are spread to cut the coupling between g0 to g3 and n1.
 proc cc_track {index} {
-    return [expr {2.06 + 0.42 * ($index - 1)}]
+    return [lindex {0 2.51 2.93 3.35 3.98 4.61 5.24 5.87 6.29 6.71 7.13} $index]
 }
 
 # Rails, taps and n-well across a cell of the given width.
@@ -143,9 +148,9 @@ proc cc_frame {width {left 0.0} {right 0.0}} {
     rect psc    0.1 0.07 [expr {$width - 0.1}] 0.23
     rect metal1 0.0 0.01 $width 0.29
     rect nwell  0.0 $::cc_well_bot $width $::cc_height
-    rect nsd    $left 8.40 [expr {$width - $right}] 8.70
-    rect nsc    [expr {$left + 0.1}] 8.47 [expr {$width - $right - 0.1}] 8.63
-    rect metal1 0.0 8.41 $width 8.69
+    rect nsd    $left 10.60 [expr {$width - $right}] 10.90
+    rect nsc    [expr {$left + 0.1}] 10.67 [expr {$width - $right - 0.1}] 10.83
+    rect metal1 0.0 10.61 $width 10.89
 }
 
 # Devices at a column centre, aligned to the frame.
@@ -192,7 +197,7 @@ proc cc_vss {x side} {
 proc cc_vdd {x side} {
     set inner [expr {$x + $side * 0.155}]
     set outer [expr {$x + $side * 0.385}]
-    rect metal1 $inner [expr {$::cc_pmos_bot + 0.07}] $outer 8.55
+    rect metal1 $inner [expr {$::cc_pmos_bot + 0.07}] $outer $::cc_vdd_rail
 }
 
 # Source or drain into the channel: NMOS up to a track, PMOS down to one,
@@ -271,6 +276,7 @@ proc cc_gatevia {x index} {
 # the first column's gate and q leaves on the last column's right side.
 proc cc_draw_flop {} {
     lassign $::cc_output output_n output_p
+    lassign $::cc_hold hold_n hold_p
     begin coarse_counter_flop
     cc_frame $::cc_flop
 
@@ -300,8 +306,8 @@ proc cc_draw_flop {} {
     cc_ngate 3.0 1
 
     # hold stage
-    cc_pmos 0.3 4.2
-    cc_nmos 0.3 4.2
+    cc_pmos $hold_p 4.2
+    cc_nmos $hold_n 4.2
     cc_vdd  4.2 -1
     cc_vss  4.2 -1
     cc_pjoin 4.2 5.4
@@ -309,7 +315,7 @@ proc cc_draw_flop {} {
     cc_gate 4.2
     rect metal1 3.31 [expr {[cc_track 5] - 0.08}] 4.28 [expr {[cc_track 5] + 0.08}]
 
-    cc_pmos 0.3 5.4
+    cc_pmos $hold_p 5.4
     cc_pdown 5.4 1 2
     cc_pgate 5.4 1
 
@@ -334,19 +340,35 @@ proc cc_draw_flop {} {
 # ----------------------------------------------------------------------
 
 # The phase enters on track 5 and ckb leaves on track 1 at the right edge.
+# The first gate is the phase's own load, and two buffers follow it, the
+# last in two columns.
 proc cc_draw_clock {} {
     lassign $::cc_clock clock_n clock_p
+    lassign $::cc_buffer buffer_n buffer_p
     begin coarse_counter_clock
-    cc_frame 1.2
-    cc_pmos $clock_p 0.6
-    cc_nmos $clock_n 0.6
-    cc_vdd  0.6 -1
-    cc_vss  0.6 -1
-    cc_span 0.6 1
-    cc_gate 0.6
+    cc_frame 4.8
+    foreach {x n p} [list 0.6 $clock_n $clock_p 1.8 $buffer_n $buffer_p \
+                         3.0 $buffer_n $buffer_p 4.2 $buffer_n $buffer_p] {
+        cc_pmos $p $x
+        cc_nmos $n $x
+        cc_vdd  $x -1
+        cc_vss  $x -1
+        cc_span $x 1
+        cc_gate $x
+    }
     cc_gatevia 0.6 5
-    cc_via1 0.99 [cc_track 1]
-    cc_run metal2 1 0.99 1.055
+
+    # stage to stage
+    rect metal1 0.91 [expr {[cc_track 6] - 0.08}] 1.88 [expr {[cc_track 6] + 0.08}]
+    rect metal1 2.11 [expr {[cc_track 8] - 0.08}] 3.08 [expr {[cc_track 8] + 0.08}]
+    cc_gatevia 3.0 8
+    cc_gatevia 4.2 8
+    cc_run metal2 8 3.0 4.2
+
+    # ckb out
+    cc_via1 3.39 [cc_track 1]
+    cc_via1 4.59 [cc_track 1]
+    cc_run metal2 1 3.39 4.655
     finish coarse_counter_clock
 }
 
@@ -494,11 +516,6 @@ proc cc_port {name index layer x y} {
     magic::port make $index
 }
 
-# Counter row: strap, clock gate, four flip-flops, next-state logic. Copy
-# row above it: strap, clock gate, four flip-flops. g0 to g3 run on tracks
-# 4 to 7 of the counter row to the right edge, c0 to c3 on the same tracks
-# of the copy row. Each copy input rises on metal4 from its g track and
-# runs on track 8 of the copy row to its flip-flop.
 # The kit's generator calls Magic's own port, instance, snap and wire, which
 # the shared procs of the same names shadow; a generator stopped by them
 # leaves a device with one contact and Magic in internal units. The devices
@@ -523,10 +540,17 @@ proc cc_generate {sizes} {
     }
 }
 
+# Counter row: strap, clock buffer, four flip-flops, next-state logic. Copy
+# row above it: strap, clock buffer, four flip-flops. g0 to g3 run on tracks
+# 4 to 7 of the counter row to the right edge, c0 to c3 on the same tracks
+# of the copy row. Each copy input rises on metal4 from its g track and
+# runs on track 8 of the copy row to its flip-flop.
 proc draw_coarse_counter {} {
-    cc_generate [list {sg13_lv_nmos 0.15} {sg13_lv_nmos 0.3} {sg13_lv_pmos 0.3} {sg13_lv_pmos 0.6} \
-                     [list sg13_lv_nmos [lindex $::cc_output 0]] [list sg13_lv_pmos [lindex $::cc_output 1]] \
-                     [list sg13_lv_nmos [lindex $::cc_clock 0]] [list sg13_lv_pmos [lindex $::cc_clock 1]]]
+    set sizes [list {sg13_lv_nmos 0.15} {sg13_lv_nmos 0.3} {sg13_lv_pmos 0.3} {sg13_lv_pmos 0.6}]
+    foreach pair [list $::cc_output $::cc_hold $::cc_clock $::cc_buffer] {
+        lappend sizes [list sg13_lv_nmos [lindex $pair 0]] [list sg13_lv_pmos [lindex $pair 1]]
+    }
+    cc_generate [lsort -unique $sizes]
     cc_draw_flop
     cc_draw_clock
     cc_draw_strap
@@ -534,7 +558,7 @@ proc draw_coarse_counter {} {
 
     begin coarse_counter
     set row $::cc_row
-    set start 2.4
+    set start 6.0
     set right [expr {$start + 4 * $::cc_flop + $logic}]
     foreach y [list 0 $row] {
         instance coarse_counter_strap 0 $y
@@ -550,7 +574,8 @@ proc draw_coarse_counter {} {
     rect nwell $end [expr {$row + $::cc_well_bot}] [expr {$end + 0.5}] [expr {$row + $::cc_height}]
 
     # rail straps
-    foreach {x y1 y2} [list 0.30 0.15 [expr {$row + 0.15}] 0.90 8.55 [expr {$row + 8.55}]] {
+    set top $::cc_vdd_rail
+    foreach {x y1 y2} [list 0.30 0.15 [expr {$row + 0.15}] 0.90 $top [expr {$row + $top}]] {
         foreach y [list $y1 $y2] {
             rect via1   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
             rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
@@ -601,7 +626,7 @@ proc draw_coarse_counter {} {
     }
 
     # ports
-    cc_port vdd 1 metal1 0.1 8.55
+    cc_port vdd 1 metal1 0.1 $::cc_vdd_rail
     cc_port vss 2 metal1 0.1 0.15
     cc_port ph0 3 metal2 0.1 [cc_track 5]
     cc_port ph5 4 metal2 0.1 [expr {$row + [cc_track 5]}]
