@@ -14,12 +14,12 @@
 xmap       x        d        vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
 xmcn       x        ckb      a        vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
 xman       a        d        vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ input, transparent while the clock is high
-xmfp       b        ckb      vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
-xmep       y        x        b        vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ evaluate, series p at twice the width
+xmfp       b        ckb      vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ evaluate, series pair into the wider hold stage
+xmep       y        x        b        vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ evaluate, series pair into the wider hold stage
 xmpn       y        ckb      vss      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ discharge while the clock is high
-xmhp       c        y        vdd      vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u  $ hold stage, series pull-up sized for qb rising in time
-xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u  $ hold stage, series pull-up sized for qb rising in time
-xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ hold stage, pull-down into the wider output gates
+xmhp       c        y        vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ hold stage, series pull-up sized for qb rising in time
+xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ hold stage, series pull-up sized for qb rising in time
+xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u  $ hold stage, pull-down into the wider output gates
 xmon       q        qb       vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives about 30 fF of drawn wiring and the latch bank
 xmop       q        qb       vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.72p as=0.72p pd=5.4u ps=5.4u  $ output, drives about 30 fF of drawn wiring and the latch bank
 

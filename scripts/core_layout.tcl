@@ -132,7 +132,8 @@ set cc_vdd_rail 10.75
 set cc_flop     7.20
 set cc_mux      3.40
 set cc_output   {1.2 2.4}
-set cc_hold     {0.6 0.9}
+set cc_evaluate 1.2
+set cc_hold     {0.8 1.2}
 set cc_clock    {0.5 1.0}
 set cc_buffer   {1.0 2.0}
 
@@ -289,7 +290,7 @@ proc cc_draw_flop {} {
     cc_njoin 0.6 1.8
     cc_gate 0.6
 
-    cc_pmos 0.6 1.8
+    cc_pmos $::cc_evaluate 1.8
     cc_nmos 0.3 1.8
     cc_vdd  1.8 -1
     cc_pjoin 1.8 3.0
@@ -298,7 +299,7 @@ proc cc_draw_flop {} {
     cc_gatevia 1.8 1
 
     # evaluate stage
-    cc_pmos 0.6 3.0
+    cc_pmos $::cc_evaluate 3.0
     cc_nmos 0.15 3.0
     cc_vss  3.0 -1
     cc_span 3.0 1
@@ -547,6 +548,7 @@ proc cc_generate {sizes} {
 # runs on track 8 of the copy row to its flip-flop.
 proc draw_coarse_counter {} {
     set sizes [list {sg13_lv_nmos 0.15} {sg13_lv_nmos 0.3} {sg13_lv_pmos 0.3} {sg13_lv_pmos 0.6}]
+    lappend sizes [list sg13_lv_pmos $::cc_evaluate]
     foreach pair [list $::cc_output $::cc_hold $::cc_clock $::cc_buffer] {
         lappend sizes [list sg13_lv_nmos [lindex $pair 0]] [list sg13_lv_pmos [lindex $pair 1]]
     }
