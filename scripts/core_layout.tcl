@@ -273,8 +273,9 @@ proc cc_gatevia {x index} {
 # Flip-flop
 # ----------------------------------------------------------------------
 
-# Columns at 0.6 + 1.2 k. Tracks: ckb on 1, qb on 2, x on 3; d enters on
-# the first column's gate and q leaves on the last column's right side.
+# Columns at 0.6 + 1.2 k. Tracks: ckb on 1, x and qb on 3, so that qb does
+# not run beside ckb; d enters on the first column's gate and q leaves on
+# the last column's right side.
 proc cc_draw_flop {} {
     lassign $::cc_output output_n output_p
     lassign $::cc_hold hold_n hold_p
@@ -312,12 +313,12 @@ proc cc_draw_flop {} {
     cc_vdd  4.2 -1
     cc_vss  4.2 -1
     cc_pjoin 4.2 5.4
-    cc_nup  4.2 1 2
+    cc_nup  4.2 1 3
     cc_gate 4.2
     rect metal1 3.31 [expr {[cc_track 5] - 0.08}] 4.28 [expr {[cc_track 5] + 0.08}]
 
     cc_pmos $hold_p 5.4
-    cc_pdown 5.4 1 2
+    cc_pdown 5.4 1 3
     cc_pgate 5.4 1
 
     # output stage
@@ -327,12 +328,12 @@ proc cc_draw_flop {} {
     cc_vss  6.6 -1
     cc_span 6.6 1
     cc_gate 6.6
-    cc_gatevia 6.6 2
+    cc_gatevia 6.6 3
 
     # tracks
     cc_run metal2 1 0.145 [expr {$::cc_flop - 0.145}]
     cc_run metal2 3 0.99 3.0
-    cc_run metal2 2 4.59 6.6
+    cc_run metal2 3 4.59 6.6
     finish coarse_counter_flop
 }
 
