@@ -20,8 +20,8 @@ xmpn       y        ckb      vss      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=
 xmhp       c        y        vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ hold stage, series pull-up sized for qb rising in time
 xmgp       qb       ckb      c        vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ hold stage, series pull-up sized for qb rising in time
 xmhn       qb       y        vss      vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u  $ hold stage, pull-down into the wider output gates
-xmon       q        qb       vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives about 30 fF of drawn wiring and the latch bank
-xmop       q        qb       vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.72p as=0.72p pd=5.4u ps=5.4u  $ output, drives about 30 fF of drawn wiring and the latch bank
+xmon       q        qb       vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u  $ output, drives 19 to 25 fF of drawn wiring and the latch bank
+xmop       q        qb       vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.72p as=0.72p pd=5.4u ps=5.4u  $ output, drives 19 to 25 fF of drawn wiring and the latch bank
 
 .ends coarse_counter_flop
 
@@ -38,24 +38,26 @@ xmop       q        qb       vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0
 * The flip-flops take the falling edge of the inverted phase, so each
 * phase carries the one small gate that the ring copies as a dummy. Two
 * buffers follow it to drive the drawn clock wire and eight clock gates a
-* branch; they add about 50 ps at ss_cold.
+* branch. At ss_cold they delay ckb by about 40 ps more than the first gate
+* alone on the same load, and cut its fall time from about 370 to 110 ps
+* (signoff sim of benches/coarse_counter_sizing.sp with --schematic).
 xmka0n     cka0     ph0      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph0, copied as ring dummy
 xmka0p     cka0     ph0      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph0, copied as ring dummy
 xmkb0n     ckc0     cka0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ buffer, a third of the last stage's gate
 xmkb0p     ckc0     cka0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ buffer, a third of the last stage's gate
-xmkc0an    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc0ap    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc0bn    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc0bp    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc0an    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc0ap    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc0bn    ckb0     ckc0     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc0bp    ckb0     ckc0     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 18 fF of wire
 
 xmka5n     cka5     ph5      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ load on ph5, copied as ring dummy
 xmka5p     cka5     ph5      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ load on ph5, copied as ring dummy
 xmkb5n     ckc5     cka5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ buffer, a third of the last stage's gate
 xmkb5p     ckc5     cka5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ buffer, a third of the last stage's gate
-xmkc5an    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc5ap    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc5bn    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 16 fF of wire
-xmkc5bp    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 16 fF of wire
+xmkc5an    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc5ap    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc5bn    ckb5     ckc5     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ clock driver, one of two columns for 18 fF of wire
+xmkc5bp    ckb5     ckc5     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clock driver, one of two columns for 18 fF of wire
 
 * ======================================================================
 * Next state
