@@ -274,3 +274,93 @@ findings with the same columns. No limit was eased.
      - After en rises a conversion starts only on a fresh rising edge of start.
      - tests/cases/sequence_tb.sv, start held high while en rises, and back-to-back conversions: 5 and 10
        checks, 0 errors (``make test``)
+
+3 Review of the drawn core and of the corners
+=============================================
+
+The landing with every transistor row run at three corners, the crossed corners and the first drawn core was
+examined by extracting the drawn blocks and measuring each net, by short block runs at the named corners, and
+by a study of the simulator's cost on slices of the whole macro (rows T1 to T6). The plan was then changed
+(a wire estimate on every net of the core, cells drawn by hand, the ring's curve carried by the model at both
+supply ends) and the change was read again against the requirements (rows T7 to T10). The table below keeps
+the findings with the same columns. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, result
+   * - T1
+     - The ring's schematic carried no wiring, and the drawn ring ran 4.6 times slow (21.1 against 96.8 MHz
+       at tt on 8.14 uA), with 18.7 to 23.3 fF of wiring a node; N2 - N1 would fall near 230, below the
+       solver's floor.
+     - high
+     - RING_FIX
+     - RING_RESULT
+   * - T2
+     - The layout script was a general placer and channel router: it parsed any netlist and assigned tracks
+       by the left-edge rule, and drew an unrelated 22-MOS netlist that passed DRC and LVS.
+     - high
+     - scripts/core_layout.tcl draws this core alone. Each leaf cell has every device at written
+       coordinates and every wire as written, and each block is a row or array of those cells by abutment.
+       The script reads no netlist.
+     - Reading the script; DRC and LVS of ring, coarse_counter and latch_bank in signoff/core.toml:
+       LAYOUT_RESULT
+   * - T3
+     - The extracted counter and latch bank missed the detector row at ss_cold (-11 and +6 steps, -42 with
+       both), with 55 to 104 fF on their clocks and outputs against 5 fF estimates; wider latch clock
+       drivers still read -7 steps, and each sampler's node x coupled 2.1 fF of 11.2 fF to its own phase.
+     - high
+     - CORE_FIX
+     - DETECTOR_RESULT
+   * - T4
+     - The V-to-I and ring bend grows with supply where no row looked: +0.56 C at tt and +0.84 C at ff on
+       1.32 V at the 27 C input, within 0.03 C on 1.08 V; +1.15 C at ff_hot at 55 mV.
+     - medium
+     - The bend recorded at both supply ends for each process by an own row (T10); the model carries the
+       ring's curve at three supplies and three temperatures.
+     - Row ring_supply_bend (benches/ring_supply.sp) at every corner: BEND_RESULT. The model rows are
+       not yet run
+   * - T5
+     - The conversion rows cannot show the mid-span error: ss_cold puts ΔVbe at about 7% of the span and
+       ff_hot at about 107%, where the calibration pins the ring's error.
+     - medium
+     - The model rows carry the claim; one recorded transistor conversion at ff, 27 C, 1.32 V beside the
+       model's code.
+     - Not yet run (the model is not built yet)
+   * - T6
+     - supply_change had about 0.1 C of margin at ff on an old netlist (estimated +0.9 C against 1.0 C).
+     - medium
+     - The supply record is rerun on the final netlist; a held ring supply is the lever if it misses.
+     - Not yet run on the present netlist (``make supply``); stands in signoff/pending
+   * - T7
+     - A model run with the ring at several supplies and temperatures, each point restarted, costs 2.5 to
+       5 CPU-minutes, which with 60 runs takes the CI to 114 to 153 minutes.
+     - high
+     - The ring's current stepped within one running transient a temperature, about 90 CPU-seconds a run;
+       the model-moving fault aimed at an own nominal row.
+     - Not yet run (the model is not built yet)
+   * - T8
+     - model_agreement fails at tt if the ring's curve is taken at the supply ends only: they interpolate
+       the 27 C bend at 1.2 V to +0.27 C against +0.005 C.
+     - high
+     - Ring points at the conversion's own supply and temperature too, windows replayed from ring_on, the
+       same step bound on both sides (architecture, section 6).
+     - Not yet run (the model is not built yet)
+   * - T9
+     - The span between the references fell below 880 inside the specified range: about 863 at ss, -40 C on
+       1.32 V against 971 on 1.08 V, and the conversion rows checked ss_cold on 1.08 V only.
+     - medium
+     - The ring sized for 880 at ss, -40 C on both supplies with margin for the wire estimate.
+     - Row ring_span on the extracted ring at ss, -40 C, 1.08 and 1.32 V: SPAN_RESULT
+   * - T10
+     - supply_change is mostly the ring's supply bend, which no CI row saw while the supply bench runs
+       outside the CI (+0.58 C at tt and +0.87 C at ff on the ring of that landing).
+     - medium
+     - An own row of the bend on 1.32 V less that on 1.08 V at the 27 C input, within 0.8 C at each
+       process; make supply on the final netlist.
+     - Row ring_supply_bend: BEND_RESULT
