@@ -108,8 +108,640 @@ proc finish {name} {
 # Ring
 # ======================================================================
 
+# Every leaf cell of the ring shares one row plan: the NMOS row with its
+# diffusion tops on ring_y(n_top), the PMOS row with its diffusion bottoms on
+# ring_y(p_bottom), gate contacts facing the channel between them. Metal2 runs
+# along the row, metal1 across it, and the ring's links run on metal2 in a
+# band above (a nodes) and below (b nodes) the cell, reached on metal3.
+array set ring_y {
+    band_b3    0.30
+    band_b2    0.80
+    band_b1    1.30
+    vss        1.45
+    vn         2.30
+    row_n      2.80
+    n_top      3.40
+    nbias      4.05
+    stop       4.55
+    cross_a    5.05
+    cross_b    5.55
+    run        6.05
+    ictl       6.55
+    p_bottom   7.10
+    row_p      8.55
+    vp         9.05
+    vdd       10.30
+    band_a1   10.85
+    band_a2   11.35
+    band_a3   11.85
+    top       12.10
+}
+
+# Phase wires run on metal4 over the channel and the PMOS row.
+proc ring_phase_y {index} {
+    return [expr {3.60 + 0.50 * $index}]
+}
+
+# Stage and buffer columns of the ring cell, and the gaps that carry a
+# stage output across both rows
+array set ring_x {
+    c0    0.55
+    c1    2.15
+    c2    3.75
+    c3    4.85
+    c4    5.95
+    c5    7.05
+    c6    8.15
+    c7    9.25
+    c8   10.65
+    c9   11.75
+    c10  13.15
+    g23   4.30
+    g45   6.50
+    width 13.70
+}
+
+# ----------------------------------------------------------------------
+# Leaf drawing
+# ----------------------------------------------------------------------
+
+# The kit's device generator labels its terminals with Magic's port command
+# and keeps the grid with Magic's snap, which the shared procs of the same
+# names hide. A generator call that meets them stops halfway, leaving a
+# device without contacts and Magic's units at internal. Both names are
+# therefore lent back to Magic for each device the ring generates.
+proc ring_device {model width length} {
+    rename ::port ::ring_shared_port
+    rename ::snap ::ring_shared_snap
+    interp alias {} ::port {} ::magic::port
+    interp alias {} ::snap {} ::magic::snap
+    set failed [catch {mos $model $width $length} cell]
+    interp alias {} ::port {}
+    interp alias {} ::snap {}
+    rename ::ring_shared_port ::port
+    rename ::ring_shared_snap ::snap
+    if {$failed} {
+        error $cell
+    }
+    return $cell
+}
+
+# Magic's GDS output cuts a via only from a drawn via at least 0.2 um
+# square (a 0.19 um cut and its 5 nm border), so the ring draws its own
+# vias rather than the shared via of 0.19 um.
+proc ring_via {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        ring_cut $level $x $y
+    }
+}
+
+# Via between metal N and metal N+1 alone, with its two landing pads
+proc ring_cut {level x y} {
+    set lower [lindex {metal1 metal2 metal3 metal4} [expr {$level - 1}]]
+    set upper [lindex {metal2 metal3 metal4 metal5} [expr {$level - 1}]]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Via stack from metal1 up to metal N (3 or 4) standing alone, its metal2
+# pad lengthened along the row (or along a contact column) and its metal3
+# pad along the drop so that each holds the metal's minimum area
+proc ring_stack {x y top {along row}} {
+    if {$along eq "row"} {
+        set half_x 0.25
+        set half_y 0.15
+    } else {
+        set half_x 0.15
+        set half_y 0.25
+    }
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect via2   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    if {$top > 3} {
+        ring_cut 3 $x $y
+    }
+}
+
+# A PMOS on the row plan, its diffusion bottom on p_bottom
+proc ring_pmos {x width length} {
+    place [ring_device sg13_lv_pmos $width $length] $x [expr {$::ring_y(p_bottom) - 0.095 + $width / 2.0}]
+}
+
+# An NMOS on the row plan, its diffusion top on n_top. The generator draws
+# a 0.15 um device with contact heads wider than its channel.
+proc ring_nmos {x width length} {
+    if {$width < 0.3} {
+        set y [expr {$::ring_y(n_top) - 0.015}]
+    } else {
+        set y [expr {$::ring_y(n_top) + 0.095 - $width / 2.0}]
+    }
+    place [ring_device sg13_lv_nmos $width $length] $x $y
+}
+
+# Contact column of a device: side -1 left, 1 right. Offsets follow the
+# generator: 0.255 um from the gate at 0.13 um length, 0.79 um at 1.2 um.
+proc ring_contact_x {x side length} {
+    set offset [expr {$length > 0.5 ? 0.79 : 0.255}]
+    return [expr {$x + $side * $offset}]
+}
+
+# Metal1 along a contact column from y1 to y2 (the column is 0.26 um wide)
+proc ring_strip {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc ring_p_contact_top {width} {
+    return [expr {$::ring_y(p_bottom) + $width - 0.07}]
+}
+
+proc ring_n_contact_bottom {width} {
+    if {$width < 0.3} {
+        return [expr {$::ring_y(n_top) - 0.23}]
+    }
+    return [expr {$::ring_y(n_top) - $width + 0.07}]
+}
+
+# Gate contact rows: below the PMOS, above the NMOS
+proc ring_p_gate {} {
+    return [list [expr {$::ring_y(p_bottom) - 0.30}] [expr {$::ring_y(p_bottom) - 0.14}]]
+}
+
+proc ring_n_gate {} {
+    return [list [expr {$::ring_y(n_top) + 0.14}] [expr {$::ring_y(n_top) + 0.30}]]
+}
+
+# Metal1 from the NMOS gate contact to the PMOS gate contact of a column
+proc ring_gate_bar {x} {
+    rect metal1 [expr {$x - 0.13}] [lindex [ring_n_gate] 0] [expr {$x + 0.13}] [lindex [ring_p_gate] 1]
+}
+
+# Rails with their taps, and the well over the PMOS row
+proc ring_rails {width} {
+    global ring_y
+    rect metal1 0 [expr {$ring_y(vss) - 0.20}] $width [expr {$ring_y(vss) + 0.20}]
+    rect metal1 0 [expr {$ring_y(vdd) - 0.20}] $width [expr {$ring_y(vdd) + 0.20}]
+    rect psd    0.20 [expr {$ring_y(vss) - 0.15}] [expr {$width - 0.20}] [expr {$ring_y(vss) + 0.15}]
+    rect psc    0.27 [expr {$ring_y(vss) - 0.08}] [expr {$width - 0.27}] [expr {$ring_y(vss) + 0.08}]
+    rect nwell  0 [expr {$ring_y(p_bottom) - 0.31}] $width [expr {$ring_y(vdd) + 0.50}]
+    rect nsd    0.20 [expr {$ring_y(vdd) - 0.15}] [expr {$width - 0.20}] [expr {$ring_y(vdd) + 0.15}]
+    rect nsc    0.27 [expr {$ring_y(vdd) - 0.08}] [expr {$width - 0.27}] [expr {$ring_y(vdd) + 0.08}]
+}
+
+# Contact column tied to its row's rail
+proc ring_to_vdd {x width} {
+    ring_strip $x [expr {$::ring_y(p_bottom) + 0.07}] $::ring_y(vdd)
+}
+
+proc ring_to_vss {x width} {
+    ring_strip $x $::ring_y(vss) [expr {$::ring_y(n_top) - 0.07}]
+}
+
+# A dummy device with gate, drain and source on its rail. The gate contact
+# joins the right contact column beside the diffusion.
+proc ring_dummy_pmos {x width length} {
+    global ring_y
+    ring_pmos $x $width $length
+    set left  [ring_contact_x $x -1 $length]
+    set right [ring_contact_x $x 1 $length]
+    lassign [ring_p_gate] y1 y2
+    ring_to_vdd $left $width
+    ring_strip $right $y1 $ring_y(vdd)
+    rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
+}
+
+proc ring_dummy_nmos {x width length} {
+    global ring_y
+    ring_nmos $x $width $length
+    set left  [ring_contact_x $x -1 $length]
+    set right [ring_contact_x $x 1 $length]
+    lassign [ring_n_gate] y1 y2
+    ring_to_vss $left $width
+    ring_strip $right $ring_y(vss) $y2
+    rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
+}
+
+# Bias and control lines through a cell, on metal2 in the channel
+proc ring_lines {x1 x2} {
+    foreach line {nbias stop run ictl} {
+        wire metal2 0.2 $x1 $::ring_y($line) $x2 $::ring_y($line)
+    }
+}
+
+# ----------------------------------------------------------------------
+# Ring cell: one stage and its two phase buffers
+# ----------------------------------------------------------------------
+
+proc ring_cell {} {
+    global ring_x ring_y
+    begin ring_cell
+    ring_rails $ring_x(width)
+    ring_lines 0 $ring_x(width)
+
+    # stage devices, pmos over nmos with a shared gate line
+    ring_pmos $ring_x(c0) 0.6  0.13
+    ring_nmos $ring_x(c0) 0.3  0.13
+    ring_pmos $ring_x(c1) 2.64 1.2
+    ring_nmos $ring_x(c1) 1.32 1.2
+    ring_pmos $ring_x(c2) 1.2  0.13
+    ring_nmos $ring_x(c2) 0.6  0.13
+    ring_pmos $ring_x(c3) 0.3  0.13
+    ring_nmos $ring_x(c3) 0.15 0.13
+    ring_pmos $ring_x(c4) 0.3  0.13
+    ring_nmos $ring_x(c4) 0.15 0.13
+    ring_pmos $ring_x(c5) 1.2  0.13
+    ring_nmos $ring_x(c5) 0.6  0.13
+    ring_pmos $ring_x(c6) 0.3  0.13
+    ring_nmos $ring_x(c6) 0.3  0.13
+
+    # contact columns
+    foreach column {c0 c2 c3 c4 c5 c6 c7 c8 c9 c10} {
+        set left($column)  [expr {$ring_x($column) - 0.255}]
+        set right($column) [expr {$ring_x($column) + 0.255}]
+    }
+    set left(c1)  [expr {$ring_x(c1) - 0.79}]
+    set right(c1) [expr {$ring_x(c1) + 0.79}]
+    set p_low  [expr {$ring_y(p_bottom) + 0.07}]
+    set n_high [expr {$ring_y(n_top) - 0.07}]
+    set p_short [ring_p_contact_top 0.3]
+    set n_short [ring_n_contact_bottom 0.3]
+
+    # gate lines
+    foreach column {c0 c2 c3 c4 c5 c6} {
+        ring_gate_bar $ring_x($column)
+    }
+    lassign [ring_p_gate] p_gate_low p_gate_high
+    lassign [ring_n_gate] n_gate_low n_gate_high
+    rect metal1 [expr {$ring_x(c1) - 0.15}] [expr {$ring_y(ictl) - 0.15}] [expr {$ring_x(c1) + 0.15}] $p_gate_high
+    rect metal1 [expr {$ring_x(c1) - 0.15}] $n_gate_low [expr {$ring_x(c1) + 0.15}] [expr {$ring_y(nbias) + 0.15}]
+    ring_via $ring_x(c1) $ring_y(ictl)  2
+    ring_via $ring_x(c1) $ring_y(nbias) 2
+    ring_via $ring_x(c0) $ring_y(stop)  2
+    ring_via $ring_x(c6) $ring_y(run)   2
+
+    # vdd and vss
+    ring_to_vdd $right(c1) 2.64
+    ring_to_vdd $right(c6) 0.3
+    ring_to_vss $left(c1)  1.32
+    rect metal1 $right(c0) $n_short $left(c1) $n_high
+
+    # vp: source column, switches and latch cut-off
+    rect metal1 $right(c0) $p_low $left(c1) $p_short
+    ring_strip $left(c2)  $p_low [expr {$ring_y(vp) + 0.15}]
+    ring_strip $right(c5) $p_low [expr {$ring_y(vp) + 0.15}]
+    wire metal2 0.2 $left(c1) $ring_y(vp) $right(c5) $ring_y(vp)
+    foreach x [list $left(c1) $left(c2) $right(c5)] {
+        ring_via $x $ring_y(vp) 2
+    }
+
+    # vn: sink column, switches and latch cut-off
+    rect metal1 $right(c1) $n_short $left(c2) $n_high
+    rect metal1 $right(c5) $n_short $left(c6) $n_high
+    ring_strip $left(c6) [expr {$ring_y(vn) - 0.15}] $n_high
+    wire metal2 0.2 $right(c1) $ring_y(vn) $left(c6) $ring_y(vn)
+    ring_via $right(c1) $ring_y(vn) 2
+    ring_via $left(c6)  $ring_y(vn) 2
+
+    # lp and ln: latch sources
+    rect metal1 $right(c3) $p_low $left(c4) $p_short
+    rect metal1 $right(c3) [ring_n_contact_bottom 0.15] $left(c4) $n_high
+    ring_strip $left(c0)  $p_low [expr {$ring_y(row_p) + 0.15}]
+    ring_strip $right(c3) $p_low [expr {$ring_y(row_p) + 0.15}]
+    wire metal2 0.2 $left(c0) $ring_y(row_p) $right(c3) $ring_y(row_p)
+    ring_via $left(c0)  $ring_y(row_p) 2
+    ring_via $right(c3) $ring_y(row_p) 2
+    ring_strip $right(c3) [expr {$ring_y(row_n) - 0.15}] $n_high
+    ring_strip $right(c6) [expr {$ring_y(row_n) - 0.15}] $n_high
+    wire metal2 0.2 $right(c3) $ring_y(row_n) $right(c6) $ring_y(row_n)
+    ring_via $right(c3) $ring_y(row_n) 2
+    ring_via $right(c6) $ring_y(row_n) 2
+
+    # out_a: switch and latch drains across both rows, force drain, latch gate
+    rect metal1 [expr {$ring_x(g23) - 0.165}] [ring_n_contact_bottom 0.15] \
+                [expr {$ring_x(g23) + 0.165}] $p_short
+    ring_strip $left(c0)  [expr {$ring_y(row_n) - 0.15}] $n_high
+    ring_strip $right(c2) [expr {$ring_y(row_n) - 0.15}] $n_high
+    wire metal2 0.2 $left(c0) $ring_y(row_n) $right(c2) $ring_y(row_n)
+    ring_via $left(c0)  $ring_y(row_n) 2
+    ring_via $right(c2) $ring_y(row_n) 2
+    wire metal2 0.2 $ring_x(g23) $ring_y(cross_a) $ring_x(c4) $ring_y(cross_a)
+    ring_via $ring_x(g23) $ring_y(cross_a) 2
+    ring_via $ring_x(c4)  $ring_y(cross_a) 2
+
+    # out_b: the same on the other side, force drain in the pmos row
+    rect metal1 [expr {$ring_x(g45) - 0.165}] [ring_n_contact_bottom 0.15] \
+                [expr {$ring_x(g45) + 0.165}] $p_short
+    ring_strip $left(c5) $p_low [expr {$ring_y(row_p) + 0.15}]
+    ring_strip $left(c6) $p_low [expr {$ring_y(row_p) + 0.15}]
+    wire metal2 0.2 $left(c5) $ring_y(row_p) $left(c6) $ring_y(row_p)
+    ring_via $left(c5) $ring_y(row_p) 2
+    ring_via $left(c6) $ring_y(row_p) 2
+    wire metal2 0.2 $ring_x(c3) $ring_y(cross_b) $ring_x(g45) $ring_y(cross_b)
+    ring_via $ring_x(c3)  $ring_y(cross_b) 2
+    ring_via $ring_x(g45) $ring_y(cross_b) 2
+
+    # phase buffers: a small inverter on the node, then the phase driver
+    foreach {first second} {c7 c8 c9 c10} {
+        ring_pmos $ring_x($first)  0.3  0.13
+        ring_nmos $ring_x($first)  0.15 0.13
+        ring_pmos $ring_x($second) 1.0  0.13
+        ring_nmos $ring_x($second) 0.5  0.13
+        ring_gate_bar $ring_x($first)
+        ring_gate_bar $ring_x($second)
+        foreach column [list $first $second] {
+            ring_to_vdd $left($column) 1.0
+            ring_to_vss $left($column) 0.5
+        }
+        set middle [expr {$ring_x($first) + 0.385}]
+        rect metal1 $middle [ring_n_contact_bottom 0.15] [expr {$middle + 0.2}] $p_short
+        rect metal1 $middle 5.90 $ring_x($second) 6.10
+        set out $right($second)
+        ring_stack $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] 3 column
+        ring_stack $out 7.60 3 column
+        wire metal3 0.3 $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] $out 7.60
+    }
+    finish ring_cell
+}
+
+# ----------------------------------------------------------------------
+# Control cell: enable gate, run inverter and the stage current mirror
+# ----------------------------------------------------------------------
+
+# Columns k0 (en), k1 (ring_on), k2 (run inverter), k3 (nmos bias copy)
+# and k4, k5 (the input diode in two halves)
+array set ring_k {
+    k0    0.55
+    k1    1.95
+    k2    3.05
+    k3    4.80
+    k4    7.10
+    k5    9.20
+    width 10.40
+}
+
+proc ring_control {} {
+    global ring_k ring_y
+    begin ring_control
+    ring_rails $ring_k(width)
+    rect nwell -0.35 [expr {$ring_y(p_bottom) - 0.31}] 0 [expr {$ring_y(vdd) + 0.50}]
+    set p_low   [expr {$ring_y(p_bottom) + 0.07}]
+    set n_high  [expr {$ring_y(n_top) - 0.07}]
+    set p_short [ring_p_contact_top 0.3]
+    set n_short [ring_n_contact_bottom 0.3]
+    lassign [ring_p_gate] p_gate_low p_gate_high
+    lassign [ring_n_gate] n_gate_low n_gate_high
+
+    # devices
+    ring_pmos $ring_k(k0) 0.3  0.13
+    ring_nmos $ring_k(k0) 0.3  0.13
+    ring_pmos $ring_k(k1) 0.3  0.13
+    ring_nmos $ring_k(k1) 0.3  0.13
+    ring_pmos $ring_k(k2) 0.3  0.13
+    ring_nmos $ring_k(k2) 0.15 0.13
+    ring_pmos $ring_k(k3) 1.0  1.2
+    ring_nmos $ring_k(k3) 0.5  1.2
+    ring_pmos $ring_k(k4) 2.0  1.2
+    ring_pmos $ring_k(k5) 2.0  1.2
+    foreach column {k0 k1 k2} {
+        ring_gate_bar $ring_k($column)
+    }
+
+    # en and ring_on in from the left
+    wire metal2 0.2 0 $ring_y(cross_a) $ring_k(k0) $ring_y(cross_a)
+    ring_via $ring_k(k0) $ring_y(cross_a) 2
+    wire metal2 0.2 0 $ring_y(cross_b) $ring_k(k1) $ring_y(cross_b)
+    ring_via $ring_k(k1) $ring_y(cross_b) 2
+
+    # stop: nand output across both rows, out to the stages and the inverter
+    set bar [expr {$ring_k(k0) + 0.385}]
+    rect metal1 $bar $n_short [expr {$bar + 0.2}] $p_short
+    rect metal1 $bar $p_low [expr {$ring_k(k1) - 0.255}] $p_short
+    ring_via [expr {$bar + 0.1}] $ring_y(stop) 2
+    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(stop) $ring_k(width) $ring_y(stop)
+    ring_via $ring_k(k2) $ring_y(stop) 2
+
+    # nand pull-down stack
+    set stack_left  [expr {$ring_k(k0) - 0.255}]
+    set stack_right [expr {$ring_k(k1) - 0.255}]
+    ring_strip $stack_left  [expr {$ring_y(row_n) - 0.15}] $n_high
+    ring_strip $stack_right [expr {$ring_y(row_n) - 0.15}] $n_high
+    wire metal2 0.2 $stack_left $ring_y(row_n) $stack_right $ring_y(row_n)
+    ring_via $stack_left  $ring_y(row_n) 2
+    ring_via $stack_right $ring_y(row_n) 2
+    ring_to_vdd [expr {$ring_k(k0) - 0.255}] 0.3
+    ring_to_vdd [expr {$ring_k(k1) + 0.255}] 0.3
+    ring_to_vss [expr {$ring_k(k1) + 0.255}] 0.3
+
+    # run
+    set bar [expr {$ring_k(k2) + 0.385}]
+    rect metal1 $bar [ring_n_contact_bottom 0.15] [expr {$bar + 0.2}] $p_short
+    ring_via [expr {$bar + 0.1}] $ring_y(run) 2
+    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(run) $ring_k(width) $ring_y(run)
+    ring_to_vdd [expr {$ring_k(k2) - 0.255}] 0.3
+    ring_to_vss [expr {$ring_k(k2) - 0.255}] 0.15
+
+    # nbias: copy of ictl into the nmos diode
+    set bar [expr {$ring_k(k3) + 0.92}]
+    rect metal1 $bar [ring_n_contact_bottom 0.5] [expr {$bar + 0.2}] [ring_p_contact_top 1.0]
+    rect metal1 [expr {$ring_k(k3) - 0.58}] $n_gate_low [expr {$bar + 0.2}] $n_gate_high
+    ring_via [expr {$bar + 0.1}] $ring_y(nbias) 2
+    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(nbias) $ring_k(width) $ring_y(nbias)
+    ring_to_vdd [expr {$ring_k(k3) - 0.79}] 1.0
+    ring_to_vss [expr {$ring_k(k3) - 0.79}] 0.5
+
+    # ictl: input diode, and the gates of the bias copy
+    wire metal2 0.2 0 $ring_y(ictl) $ring_k(width) $ring_y(ictl)
+    foreach column {k3 k4 k5} {
+        set x $ring_k($column)
+        rect metal1 [expr {$x - 0.15}] [expr {$ring_y(ictl) - 0.15}] [expr {$x + 0.15}] $p_gate_high
+        ring_via $x $ring_y(ictl) 2
+    }
+    foreach column {k4 k5} {
+        set x $ring_k($column)
+        ring_to_vdd [expr {$x - 0.79}] 2.0
+        ring_strip [expr {$x + 0.79}] $p_gate_low [ring_p_contact_top 2.0]
+        rect metal1 [expr {$x - 0.58}] $p_gate_low [expr {$x + 0.79}] $p_gate_high
+    }
+    finish ring_control
+}
+
+# ----------------------------------------------------------------------
+# End cells
+# ----------------------------------------------------------------------
+
+# The buffer half of a ring cell, tied off, left of the first stage
+proc ring_dummy_buffers {} {
+    global ring_x
+    begin ring_dummy_buffers
+    set offset [expr {$ring_x(c6) + 0.55}]
+    set width [expr {$ring_x(width) - $offset}]
+    ring_rails $width
+    ring_lines 0 $width
+    foreach {column pmos nmos} {c7 0.3 0.15 c8 1.0 0.5 c9 0.3 0.15 c10 1.0 0.5} {
+        set x [expr {$ring_x($column) - $offset}]
+        ring_dummy_pmos $x $pmos 0.13
+        ring_dummy_nmos $x $nmos 0.13
+    }
+    finish ring_dummy_buffers
+}
+
+# The stage half of a ring cell, tied off, right of the last buffers
+proc ring_dummy_stage {} {
+    global ring_x
+    begin ring_dummy_stage
+    set width [expr {$ring_x(c6) + 0.55}]
+    ring_rails $width
+    foreach {column pmos nmos length} {c0 0.6 0.3 0.13  c1 2.64 1.32 1.2  c2 1.2 0.6 0.13
+                                       c3 0.3 0.15 0.13  c4 0.3 0.15 0.13  c5 1.2 0.6 0.13
+                                       c6 0.3 0.3 0.13} {
+        ring_dummy_pmos $ring_x($column) $pmos $length
+        ring_dummy_nmos $ring_x($column) $nmos $length
+    }
+    finish ring_dummy_stage
+}
+
+# Copies of the counter's clock input on the eight phases that do not
+# clock the counter, so that every phase wire carries the same gate
+array set ring_loaded {0 1 1 2 2 3 3 4 4 6 5 7 6 8 7 9}
+set ring_load_pitch 1.40
+
+proc ring_loads {} {
+    global ring_y ring_loaded ring_load_pitch
+    begin ring_loads
+    set width [expr {8 * $ring_load_pitch + 0.2}]
+    ring_rails $width
+    rect nwell $width [expr {$ring_y(p_bottom) - 0.31}] [expr {$width + 0.35}] [expr {$ring_y(vdd) + 0.50}]
+    for {set i 0} {$i < 8} {incr i} {
+        set x [expr {0.55 + $i * $ring_load_pitch}]
+        ring_pmos $x 1.0 0.13
+        ring_nmos $x 0.5 0.13
+        ring_gate_bar $x
+        ring_to_vdd [expr {$x - 0.255}] 1.0
+        ring_to_vss [expr {$x - 0.255}] 0.5
+        set drain [expr {$x + 0.385}]
+        rect metal1 $drain [ring_n_contact_bottom 0.5] [expr {$drain + 0.2}] [ring_p_contact_top 1.0]
+        set phase_y [ring_phase_y $ring_loaded($i)]
+        ring_stack $x 5.30 3
+        wire metal3 0.3 $x 5.30 $x $phase_y
+        ring_cut 3 $x $phase_y
+    }
+    finish ring_loads
+}
+
+# ----------------------------------------------------------------------
+# Ring block
+# ----------------------------------------------------------------------
+
+# The shared port proc shadows Magic's own port command, which it then
+# calls, so the ring labels its ports here through magic::port. The label
+# sits on a patch of its metal in the top cell, since Magic moves a label
+# over a subcell's paint to space.
+proc ring_port {name index layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name FreeSans 0.1 0 0 0 c $layer
+    magic::port make $index
+}
+
+# Stages in the order 1 5 2 4 3, so that no link spans more than two cells
+set ring_order {1 5 2 4 3}
+
+# Each node: its band, its track (1 nearest the cell) and its drops as cell
+# position and column. A drop at c2 or c5 is a stage input, at g23 or g45
+# a stage output, at c7 or c9 a phase buffer input.
+set ring_nodes {
+    a1 a 1 {0 g23  0 c7  2 c5}
+    a3 a 1 {4 g23  4 c7  3 c5}
+    a5 a 2 {1 g23  1 c7  0 c2}
+    a2 a 2 {2 g45  2 c7  4 c2}
+    a4 a 3 {3 g45  3 c7  1 c2}
+    b1 b 1 {0 g45  0 c9  2 c2}
+    b3 b 1 {4 g45  4 c9  3 c2}
+    b5 b 2 {1 g45  1 c9  0 c5}
+    b2 b 2 {2 g23  2 c9  4 c5}
+    b4 b 3 {3 g23  3 c9  1 c5}
+}
+
+# Phase of each buffer output by cell position: c8 (a band) and c10 (b band)
+set ring_phases {
+    0 {0 5}
+    1 {4 9}
+    2 {6 1}
+    3 {8 3}
+    4 {2 7}
+}
+
 proc draw_ring {} {
-    error "ring: not drawn"
+    global ring_x ring_y ring_k ring_nodes ring_phases ring_load_pitch
+    ring_cell
+    ring_control
+    ring_dummy_buffers
+    ring_dummy_stage
+    ring_loads
+
+    begin ring
+    set buffers_width [expr {$ring_x(width) - $ring_x(c6) - 0.55}]
+    set first [expr {$ring_k(width) + $buffers_width}]
+    instance ring_control 0 0
+    instance ring_dummy_buffers $ring_k(width) 0
+    for {set position 0} {$position < 5} {incr position} {
+        instance ring_cell [expr {$first + $position * $ring_x(width)}] 0
+    }
+    set dummy [expr {$first + 5 * $ring_x(width)}]
+    instance ring_dummy_stage $dummy 0
+    set loads [expr {$dummy + $ring_x(c6) + 0.55}]
+    instance ring_loads $loads 0
+    set right [expr {$loads + 8 * $ring_load_pitch + 0.2}]
+
+    # links: band track, drops on metal3 to the channel
+    array set drop_row {c2 cross_b g23 cross_a c5 cross_a g45 cross_b c7 cross_a c9 cross_b}
+    foreach {node band track drops} $ring_nodes {
+        set band_y $ring_y(band_$band$track)
+        set xs {}
+        foreach {position column} $drops {
+            set x [expr {$first + $position * $ring_x(width) + $ring_x($column)}]
+            lappend xs $x
+            set row_y $ring_y($drop_row($column))
+            if {$column eq "g23" || $column eq "g45"} {
+                ring_via $x $row_y 3
+            } else {
+                ring_stack $x $row_y 3
+            }
+            wire metal3 0.2 $x $row_y $x $band_y
+            ring_cut 2 $x $band_y
+        }
+        set xs [lsort -real $xs]
+        wire metal2 0.2 [lindex $xs 0] $band_y [lindex $xs end] $band_y
+    }
+
+    # phase wires: one length each, from the first cell to the right edge
+    for {set phase 0} {$phase < 10} {incr phase} {
+        set y [ring_phase_y $phase]
+        wire metal4 0.2 $first $y $right $y
+    }
+    foreach {position phases} $ring_phases {
+        foreach column {c8 c10} phase $phases {
+            set x [expr {$first + $position * $ring_x(width) + $ring_x($column) + 0.255}]
+            set y [ring_phase_y $phase]
+            if {$y > 7.60} {
+                wire metal3 0.3 $x 7.60 $x $y
+            }
+            ring_cut 3 $x $y
+        }
+    }
+
+    # ports
+    ring_port vdd     1 metal1 0.1 $ring_y(vdd)
+    ring_port vss     2 metal1 0.1 $ring_y(vss)
+    ring_port en      3 metal2 0.1 $ring_y(cross_a)
+    ring_port ring_on 4 metal2 0.1 $ring_y(cross_b)
+    ring_port ictl    5 metal2 0.1 $ring_y(ictl)
+    for {set phase 0} {$phase < 10} {incr phase} {
+        ring_port ph$phase [expr {6 + $phase}] metal4 [expr {$right - 0.1}] [ring_phase_y $phase]
+    }
+    finish ring
 }
 
 # ======================================================================
