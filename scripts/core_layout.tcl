@@ -112,12 +112,13 @@ proc finish {name} {
 # diffusion tops on ring_y(n_top), the PMOS row with its diffusion bottoms on
 # ring_y(p_bottom), gate contacts facing the channel between them. Metal2 runs
 # along the row, metal1 across it, and the ring's links run on metal2 in a
-# band above (a nodes) and below (b nodes) the cell, reached on metal3.
+# band above and a band below the cell, reached on metal3. Band tracks are
+# 1.2 um apart, because coupling between ring nodes counts up to twice.
 array set ring_y {
-    band_b3    0.30
-    band_b2    0.80
-    band_b1    1.30
-    vss        1.45
+    band_b3   -2.85
+    band_b2   -1.65
+    band_b1   -0.45
+    vss        0.30
     vn         2.30
     row_n      2.80
     n_top      3.40
@@ -130,16 +131,16 @@ array set ring_y {
     p_bottom   7.10
     row_p      8.55
     vp         9.05
-    vdd       10.30
-    band_a1   10.85
-    band_a2   11.35
-    band_a3   11.85
-    top       12.10
+    vdd       12.76
+    band_a1   13.46
+    band_a2   14.66
+    band_a3   15.86
 }
 
-# Phase wires run on metal4 over the channel and the PMOS row.
+# Phase wires run on metal4 between two shield wires over the rails, so
+# that every phase has two neighbours at one spacing.
 proc ring_phase_y {index} {
-    return [expr {3.60 + 0.50 * $index}]
+    return [expr {$::ring_y(vss) + ($index + 1) * ($::ring_y(vdd) - $::ring_y(vss)) / 11.0}]
 }
 
 # Stage and buffer columns of the ring cell, and the gaps that carry a
@@ -148,17 +149,17 @@ array set ring_x {
     c0    0.55
     c1    2.15
     c2    3.75
-    c3    4.85
-    c4    5.95
-    c5    7.05
-    c6    8.15
-    c7    9.25
-    c8   10.65
-    c9   11.75
-    c10  13.15
-    g23   4.30
-    g45   6.50
-    width 13.70
+    c3    5.25
+    c4    6.35
+    c5    7.85
+    c6    8.95
+    c7   10.05
+    c8   11.45
+    c9   12.55
+    c10  13.95
+    g23   4.50
+    g45   7.10
+    width 14.50
 }
 
 # ----------------------------------------------------------------------
@@ -273,6 +274,19 @@ proc ring_n_gate {} {
     return [list [expr {$::ring_y(n_top) + 0.14}] [expr {$::ring_y(n_top) + 0.30}]]
 }
 
+# An output across both rows: straps from the contact columns at x1 and x2
+# in each row, joined by a bar at x through the channel. The bar keeps
+# 0.47 um from the gate lines beside it.
+proc ring_output_bar {x1 x x2} {
+    set n1 [ring_n_contact_bottom 0.15]
+    set n2 [expr {$::ring_y(n_top) - 0.07}]
+    set p1 [expr {$::ring_y(p_bottom) + 0.07}]
+    set p2 [ring_p_contact_top 0.3]
+    rect metal1 [expr {min($x1, $x - 0.1)}] $n1 [expr {max($x2, $x + 0.1)}] $n2
+    rect metal1 [expr {min($x1, $x - 0.1)}] $p1 [expr {max($x2, $x + 0.1)}] $p2
+    rect metal1 [expr {$x - 0.1}] $n1 [expr {$x + 0.1}] $p2
+}
+
 # Metal1 from the NMOS gate contact to the PMOS gate contact of a column
 proc ring_gate_bar {x} {
     rect metal1 [expr {$x - 0.13}] [lindex [ring_n_gate] 0] [expr {$x + 0.13}] [lindex [ring_p_gate] 1]
@@ -343,8 +357,8 @@ proc ring_cell {} {
     # stage devices, pmos over nmos with a shared gate line
     ring_pmos $ring_x(c0) 0.6  0.13
     ring_nmos $ring_x(c0) 0.3  0.13
-    ring_pmos $ring_x(c1) 2.64 1.2
-    ring_nmos $ring_x(c1) 1.32 1.2
+    ring_pmos $ring_x(c1) 5.1  1.2
+    ring_nmos $ring_x(c1) 2.55 1.2
     ring_pmos $ring_x(c2) 1.2  0.13
     ring_nmos $ring_x(c2) 0.6  0.13
     ring_pmos $ring_x(c3) 0.3  0.13
@@ -382,9 +396,9 @@ proc ring_cell {} {
     ring_via $ring_x(c6) $ring_y(run)   2
 
     # vdd and vss
-    ring_to_vdd $right(c1) 2.64
+    ring_to_vdd $right(c1) 5.1
     ring_to_vdd $right(c6) 0.3
-    ring_to_vss $left(c1)  1.32
+    ring_to_vss $left(c1)  2.55
     rect metal1 $right(c0) $n_short $left(c1) $n_high
 
     # vp: source column, switches and latch cut-off
@@ -419,8 +433,7 @@ proc ring_cell {} {
     ring_via $right(c6) $ring_y(row_n) 2
 
     # out_a: switch and latch drains across both rows, force drain, latch gate
-    rect metal1 [expr {$ring_x(g23) - 0.165}] [ring_n_contact_bottom 0.15] \
-                [expr {$ring_x(g23) + 0.165}] $p_short
+    ring_output_bar $right(c2) $ring_x(g23) $left(c3)
     ring_strip $left(c0)  [expr {$ring_y(row_n) - 0.15}] $n_high
     ring_strip $right(c2) [expr {$ring_y(row_n) - 0.15}] $n_high
     wire metal2 0.2 $left(c0) $ring_y(row_n) $right(c2) $ring_y(row_n)
@@ -431,8 +444,7 @@ proc ring_cell {} {
     ring_via $ring_x(c4)  $ring_y(cross_a) 2
 
     # out_b: the same on the other side, force drain in the pmos row
-    rect metal1 [expr {$ring_x(g45) - 0.165}] [ring_n_contact_bottom 0.15] \
-                [expr {$ring_x(g45) + 0.165}] $p_short
+    ring_output_bar $right(c4) $ring_x(g45) $left(c5)
     ring_strip $left(c5) $p_low [expr {$ring_y(row_p) + 0.15}]
     ring_strip $left(c6) $p_low [expr {$ring_y(row_p) + 0.15}]
     wire metal2 0.2 $left(c5) $ring_y(row_p) $left(c6) $ring_y(row_p)
@@ -454,8 +466,8 @@ proc ring_cell {} {
             ring_to_vdd $left($column) 1.0
             ring_to_vss $left($column) 0.5
         }
-        set middle [expr {$ring_x($first) + 0.385}]
-        rect metal1 $middle [ring_n_contact_bottom 0.15] [expr {$middle + 0.2}] $p_short
+        set middle [expr {$ring_x($first) + 0.70}]
+        ring_output_bar $right($first) $middle $right($first)
         rect metal1 $middle 5.90 $ring_x($second) 6.10
         set out $right($second)
         ring_stack $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] 3 column
@@ -593,7 +605,7 @@ proc ring_dummy_stage {} {
     begin ring_dummy_stage
     set width [expr {$ring_x(c6) + 0.55}]
     ring_rails $width
-    foreach {column pmos nmos length} {c0 0.6 0.3 0.13  c1 2.64 1.32 1.2  c2 1.2 0.6 0.13
+    foreach {column pmos nmos length} {c0 0.6 0.3 0.13  c1 5.1 2.55 1.2  c2 1.2 0.6 0.13
                                        c3 0.3 0.15 0.13  c4 0.3 0.15 0.13  c5 1.2 0.6 0.13
                                        c6 0.3 0.3 0.13} {
         ring_dummy_pmos $ring_x($column) $pmos $length
@@ -645,31 +657,32 @@ proc ring_port {name index layer x y} {
     magic::port make $index
 }
 
-# Stages in the order 1 5 2 4 3, so that no link spans more than two cells
-set ring_order {1 5 2 4 3}
-
-# Each node: its band, its track (1 nearest the cell) and its drops as cell
-# position and column. A drop at c2 or c5 is a stage input, at g23 or g45
-# a stage output, at c7 or c9 a phase buffer input.
+# Cell positions 0 to 4 hold stages 1 5 2 4 3, so that no link spans more
+# than two cells. Each node: its band, its track (1 nearest the cell) and
+# its drops as cell position and column. A drop at c2 or c5 is a stage
+# input, at g23 or g45 a stage output, at c7 or c9 a phase buffer input.
+# out_a and in_b leave upwards and out_b and in_a downwards, so that no
+# stage input drop runs beside an output drop. Stage 1 (position 0) takes
+# its inputs the other way round, which an odd ring needs once.
 set ring_nodes {
-    a1 a 1 {0 g23  0 c7  2 c5}
-    a3 a 1 {4 g23  4 c7  3 c5}
-    a5 a 2 {1 g23  1 c7  0 c2}
-    a2 a 2 {2 g45  2 c7  4 c2}
-    a4 a 3 {3 g45  3 c7  1 c2}
-    b1 b 1 {0 g45  0 c9  2 c2}
-    b3 b 1 {4 g45  4 c9  3 c2}
-    b5 b 2 {1 g45  1 c9  0 c5}
-    b2 b 2 {2 g23  2 c9  4 c5}
-    b4 b 3 {3 g23  3 c9  1 c5}
+    a5 a 1 {1 g23  1 c7  0 c2}
+    b2 a 1 {2 g23  2 c7  4 c5}
+    a1 a 2 {0 g23  0 c7  2 c5}
+    a3 a 2 {4 g23  4 c7  3 c5}
+    b4 a 3 {3 g23  3 c7  1 c5}
+    b5 b 1 {1 g45  1 c9  0 c5}
+    a2 b 1 {2 g45  2 c9  4 c2}
+    b1 b 2 {0 g45  0 c9  2 c2}
+    b3 b 2 {4 g45  4 c9  3 c2}
+    a4 b 3 {3 g45  3 c9  1 c2}
 }
 
-# Phase of each buffer output by cell position: c8 (a band) and c10 (b band)
+# Phase of each buffer output by cell position: c8 (out_a) and c10 (out_b)
 set ring_phases {
     0 {0 5}
     1 {4 9}
-    2 {6 1}
-    3 {8 3}
+    2 {1 6}
+    3 {3 8}
     4 {2 7}
 }
 
@@ -725,11 +738,20 @@ proc draw_ring {} {
         foreach column {c8 c10} phase $phases {
             set x [expr {$first + $position * $ring_x(width) + $ring_x($column) + 0.255}]
             set y [ring_phase_y $phase]
-            if {$y > 7.60} {
-                wire metal3 0.3 $x 7.60 $x $y
-            }
+            set low [expr {[ring_n_contact_bottom 0.5] + 0.18}]
+            wire metal3 0.3 $x [expr {min($y, $low)}] $x [expr {max($y, 7.60)}]
             ring_cut 3 $x $y
         }
+    }
+
+    # shields over the rails, tied down at the right edge
+    foreach rail {vss vdd} {
+        set y $ring_y($rail)
+        wire metal4 0.2 $first $y $right $y
+        set x [expr {$right - 0.5}]
+        ring_via $x $y 4
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     }
 
     # ports
