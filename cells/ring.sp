@@ -16,7 +16,7 @@
 * contradict its held outputs it would join both force devices through vp
 * and vn and draw about 34 uA.
 .subckt ring_stage vdd vss in_a in_b out_a out_b ictl nbias stop run
-xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=5.1u   l=1.2u   ng=1  ad=1.53p   as=1.53p   pd=10.8u ps=10.8u  $ source, 1.28 x ictl for about 9 fF of wiring a node, long channel straightens f(ictl)
+xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=5.1u   l=1.2u   ng=1  ad=1.53p   as=1.53p   pd=10.8u ps=10.8u  $ source, 1.28 x ictl for about 10 fF of wiring a node, long channel straightens f(ictl)
 xmsn   vn     nbias  vss    vss  sg13_lv_nmos  w=2.55u  l=1.2u   ng=1  ad=0.765p  as=0.765p  pd=5.7u  ps=5.7u   $ sink, 1.28 x ictl, matches the source
 xmap   out_a  in_a   vp     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ switch, four times the latch
 xman   out_a  in_a   vn     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, four times the latch

@@ -276,7 +276,7 @@ proc ring_n_gate {} {
 
 # An output across both rows: straps from the contact columns at x1 and x2
 # in each row, joined by a bar at x through the channel. The bar keeps
-# 0.47 um from the gate lines beside it.
+# about 0.5 um from the gate lines beside it.
 proc ring_output_bar {x1 x x2} {
     set n1 [ring_n_contact_bottom 0.15]
     set n2 [expr {$::ring_y(n_top) - 0.07}]
@@ -305,11 +305,11 @@ proc ring_rails {width} {
 }
 
 # Contact column tied to its row's rail
-proc ring_to_vdd {x width} {
+proc ring_to_vdd {x} {
     ring_strip $x [expr {$::ring_y(p_bottom) + 0.07}] $::ring_y(vdd)
 }
 
-proc ring_to_vss {x width} {
+proc ring_to_vss {x} {
     ring_strip $x $::ring_y(vss) [expr {$::ring_y(n_top) - 0.07}]
 }
 
@@ -321,7 +321,7 @@ proc ring_dummy_pmos {x width length} {
     set left  [ring_contact_x $x -1 $length]
     set right [ring_contact_x $x 1 $length]
     lassign [ring_p_gate] y1 y2
-    ring_to_vdd $left $width
+    ring_to_vdd $left
     ring_strip $right $y1 $ring_y(vdd)
     rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
 }
@@ -332,7 +332,7 @@ proc ring_dummy_nmos {x width length} {
     set left  [ring_contact_x $x -1 $length]
     set right [ring_contact_x $x 1 $length]
     lassign [ring_n_gate] y1 y2
-    ring_to_vss $left $width
+    ring_to_vss $left
     ring_strip $right $ring_y(vss) $y2
     rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
 }
@@ -396,9 +396,9 @@ proc ring_cell {} {
     ring_via $ring_x(c6) $ring_y(run)   2
 
     # vdd and vss
-    ring_to_vdd $right(c1) 5.1
-    ring_to_vdd $right(c6) 0.3
-    ring_to_vss $left(c1)  2.55
+    ring_to_vdd $right(c1)
+    ring_to_vdd $right(c6)
+    ring_to_vss $left(c1)
     rect metal1 $right(c0) $n_short $left(c1) $n_high
 
     # vp: source column, switches and latch cut-off
@@ -463,8 +463,8 @@ proc ring_cell {} {
         ring_gate_bar $ring_x($first)
         ring_gate_bar $ring_x($second)
         foreach column [list $first $second] {
-            ring_to_vdd $left($column) 1.0
-            ring_to_vss $left($column) 0.5
+            ring_to_vdd $left($column)
+            ring_to_vss $left($column)
         }
         set middle [expr {$ring_x($first) + 0.70}]
         ring_output_bar $right($first) $middle $right($first)
@@ -542,17 +542,17 @@ proc ring_control {} {
     wire metal2 0.2 $stack_left $ring_y(row_n) $stack_right $ring_y(row_n)
     ring_via $stack_left  $ring_y(row_n) 2
     ring_via $stack_right $ring_y(row_n) 2
-    ring_to_vdd [expr {$ring_k(k0) - 0.255}] 0.3
-    ring_to_vdd [expr {$ring_k(k1) + 0.255}] 0.3
-    ring_to_vss [expr {$ring_k(k1) + 0.255}] 0.3
+    ring_to_vdd [expr {$ring_k(k0) - 0.255}]
+    ring_to_vdd [expr {$ring_k(k1) + 0.255}]
+    ring_to_vss [expr {$ring_k(k1) + 0.255}]
 
     # run
     set bar [expr {$ring_k(k2) + 0.385}]
     rect metal1 $bar [ring_n_contact_bottom 0.15] [expr {$bar + 0.2}] $p_short
     ring_via [expr {$bar + 0.1}] $ring_y(run) 2
     wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(run) $ring_k(width) $ring_y(run)
-    ring_to_vdd [expr {$ring_k(k2) - 0.255}] 0.3
-    ring_to_vss [expr {$ring_k(k2) - 0.255}] 0.15
+    ring_to_vdd [expr {$ring_k(k2) - 0.255}]
+    ring_to_vss [expr {$ring_k(k2) - 0.255}]
 
     # nbias: copy of ictl into the nmos diode
     set bar [expr {$ring_k(k3) + 0.92}]
@@ -560,8 +560,8 @@ proc ring_control {} {
     rect metal1 [expr {$ring_k(k3) - 0.58}] $n_gate_low [expr {$bar + 0.2}] $n_gate_high
     ring_via [expr {$bar + 0.1}] $ring_y(nbias) 2
     wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(nbias) $ring_k(width) $ring_y(nbias)
-    ring_to_vdd [expr {$ring_k(k3) - 0.79}] 1.0
-    ring_to_vss [expr {$ring_k(k3) - 0.79}] 0.5
+    ring_to_vdd [expr {$ring_k(k3) - 0.79}]
+    ring_to_vss [expr {$ring_k(k3) - 0.79}]
 
     # ictl: input diode, and the gates of the bias copy
     wire metal2 0.2 0 $ring_y(ictl) $ring_k(width) $ring_y(ictl)
@@ -572,7 +572,7 @@ proc ring_control {} {
     }
     foreach column {k4 k5} {
         set x $ring_k($column)
-        ring_to_vdd [expr {$x - 0.79}] 2.0
+        ring_to_vdd [expr {$x - 0.79}]
         ring_strip [expr {$x + 0.79}] $p_gate_low [ring_p_contact_top 2.0]
         rect metal1 [expr {$x - 0.58}] $p_gate_low [expr {$x + 0.79}] $p_gate_high
     }
@@ -630,8 +630,8 @@ proc ring_loads {} {
         ring_pmos $x 1.0 0.13
         ring_nmos $x 0.5 0.13
         ring_gate_bar $x
-        ring_to_vdd [expr {$x - 0.255}] 1.0
-        ring_to_vss [expr {$x - 0.255}] 0.5
+        ring_to_vdd [expr {$x - 0.255}]
+        ring_to_vss [expr {$x - 0.255}]
         set drain [expr {$x + 0.385}]
         rect metal1 $drain [ring_n_contact_bottom 0.5] [expr {$drain + 0.2}] [ring_p_contact_top 1.0]
         set phase_y [ring_phase_y $ring_loaded($i)]
