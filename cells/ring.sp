@@ -8,8 +8,10 @@
 
 * The source and sink idle in triode between edges, which bent the ring's
 * frequency by 1.7 C between the references at tt with 0.5 um channels.
-* At 1.2 um the bend is within 0.2 C at tt and ss_cold (ring_check), but
-* it stays near 1.4 C at ff_hot.
+* At 1.2 um the ring without wiring bent within 0.2 C at tt and ss_cold
+* and near 1.4 C at ff_hot. Drawn, with the source and sink raised for its
+* wiring, it bends 0.26 C at tt, 2.72 C at ss_cold and 0.89 C at ff_hot
+* (ring_check on the extracted ring, the layout key set for ring).
 *
 * stop high pulls out_a low and run low pulls out_b high. The latch is cut
 * from the stage rails while stopped, because in the one stage whose inputs
