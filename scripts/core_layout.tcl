@@ -112,11 +112,12 @@ proc finish {name} {
 # diffusion tops on ring_y(n_top), the PMOS row with its diffusion bottoms on
 # ring_y(p_bottom), gate contacts facing the channel between them. Metal2 runs
 # along the row, metal1 across it, and the ring's links run on metal2 in a
-# band above and a band below the cell, reached on metal3. Band tracks are
-# 1.2 um apart, because coupling between ring nodes counts up to twice.
+# band above and a band below the cell, reached on metal3. The second and
+# third band tracks sit 1.8 um out, because coupling between ring nodes
+# counts up to twice and costs more than the longer drops.
 array set ring_y {
-    band_b3   -2.85
-    band_b2   -1.65
+    band_b3   -4.05
+    band_b2   -2.25
     band_b1   -0.45
     vss        0.30
     vn         2.30
@@ -133,8 +134,8 @@ array set ring_y {
     vp         9.05
     vdd       12.76
     band_a1   13.46
-    band_a2   14.66
-    band_a3   15.86
+    band_a2   15.26
+    band_a3   17.06
 }
 
 # Phase wires run on metal4 between two shield wires over the rails, so
@@ -348,8 +349,12 @@ proc ring_lines {x1 x2} {
 # Ring cell: one stage and its two phase buffers
 # ----------------------------------------------------------------------
 
+# Stage source and sink widths, as in cells/ring.sp
+set ring_source 4.96
+set ring_sink   2.48
+
 proc ring_cell {} {
-    global ring_x ring_y
+    global ring_x ring_y ring_source ring_sink
     begin ring_cell
     ring_rails $ring_x(width)
     ring_lines 0 $ring_x(width)
@@ -357,8 +362,8 @@ proc ring_cell {} {
     # stage devices, pmos over nmos with a shared gate line
     ring_pmos $ring_x(c0) 0.6  0.13
     ring_nmos $ring_x(c0) 0.3  0.13
-    ring_pmos $ring_x(c1) 5.1  1.2
-    ring_nmos $ring_x(c1) 2.55 1.2
+    ring_pmos $ring_x(c1) $ring_source 1.2
+    ring_nmos $ring_x(c1) $ring_sink   1.2
     ring_pmos $ring_x(c2) 1.2  0.13
     ring_nmos $ring_x(c2) 0.6  0.13
     ring_pmos $ring_x(c3) 0.3  0.13
@@ -601,13 +606,13 @@ proc ring_dummy_buffers {} {
 
 # The stage half of a ring cell, tied off, right of the last buffers
 proc ring_dummy_stage {} {
-    global ring_x
+    global ring_x ring_source ring_sink
     begin ring_dummy_stage
     set width [expr {$ring_x(c6) + 0.55}]
     ring_rails $width
-    foreach {column pmos nmos length} {c0 0.6 0.3 0.13  c1 5.1 2.55 1.2  c2 1.2 0.6 0.13
-                                       c3 0.3 0.15 0.13  c4 0.3 0.15 0.13  c5 1.2 0.6 0.13
-                                       c6 0.3 0.3 0.13} {
+    foreach {column pmos nmos length} [list c0 0.6 0.3 0.13  c1 $ring_source $ring_sink 1.2  c2 1.2 0.6 0.13 \
+                                           c3 0.3 0.15 0.13  c4 0.3 0.15 0.13  c5 1.2 0.6 0.13 \
+                                           c6 0.3 0.3 0.13] {
         ring_dummy_pmos $ring_x($column) $pmos $length
         ring_dummy_nmos $ring_x($column) $nmos $length
     }
