@@ -10,11 +10,11 @@ ring sizing: ring on the mid-range current with wire estimates on its nodes
 
 * 8.14 uA is the V-to-I output at 56 mV, midway between the references,
 * at tt and 27 C. The estimates are the means over the ten nodes of the
-* drawn ring (signoff extract signoff/core.toml ring): 9.36 fF to ground,
-* to static nets and to the other ring nodes, and 0.92 fF between the two
+* drawn ring (signoff extract signoff/core.toml ring): 9.00 fF to ground,
+* to static nets and to the other ring nodes, and 0.91 fF between the two
 * outputs of a stage. The first cut was sized on 2 fF and 1 fF.
-.param cground   = 9.36f
-.param ccoupling = 0.92f
+.param cground   = 9.00f
+.param ccoupling = 0.91f
 vsupply  vdd      0  {vdd}
 ven      en       0  {vdd}
 iictl    ictl     0  8.14u

@@ -111,13 +111,13 @@ proc finish {name} {
 # Every leaf cell of the ring shares one row plan: the NMOS row with its
 # diffusion tops on ring_y(n_top), the PMOS row with its diffusion bottoms on
 # ring_y(p_bottom), gate contacts facing the channel between them. Metal2 runs
-# along the row, metal1 across it, and the ring's links run on metal2 in a
-# band above and a band below the cell, reached on metal3. The second and
-# third band tracks sit 1.8 um out, because coupling between ring nodes
-# counts up to twice and costs more than the longer drops.
+# along the row, metal1 across it, and the ring's links run on metal5 in a
+# band above and a band below the cell, reached on metal3. Band tracks sit
+# 2.4 um apart, because coupling between ring nodes counts up to twice and
+# costs more than the longer drops.
 array set ring_y {
-    band_b3   -4.05
-    band_b2   -2.25
+    band_b3   -5.25
+    band_b2   -2.85
     band_b1   -0.45
     vss        0.30
     vn         2.30
@@ -134,8 +134,8 @@ array set ring_y {
     vp         9.05
     vdd       12.76
     band_a1   13.46
-    band_a2   15.26
-    band_a3   17.06
+    band_a2   15.86
+    band_a3   18.26
 }
 
 # Phase wires run on metal4 between two shield wires over the rails, so
@@ -160,6 +160,8 @@ array set ring_x {
     c10  13.95
     g23   4.50
     g45   7.10
+    j2    2.15
+    j5    9.30
     width 14.50
 }
 
@@ -350,8 +352,8 @@ proc ring_lines {x1 x2} {
 # ----------------------------------------------------------------------
 
 # Stage source and sink widths, as in cells/ring.sp
-set ring_source 4.96
-set ring_sink   2.48
+set ring_source 4.72
+set ring_sink   2.36
 
 proc ring_cell {} {
     global ring_x ring_y ring_source ring_sink
@@ -668,14 +670,15 @@ proc ring_port {name index layer x y} {
 # input, at g23 or g45 a stage output, at c7 or c9 a phase buffer input.
 # out_a and in_b leave upwards and out_b and in_a downwards, so that no
 # stage input drop runs beside an output drop. Stage 1 (position 0) takes
-# its inputs the other way round, which an odd ring needs once.
+# its inputs the other way round, which an odd ring needs once, so its two
+# input drops are moved on metal2 to j2 and j5, away from its outputs.
 set ring_nodes {
-    a5 a 1 {1 g23  1 c7  0 c2}
+    a5 a 1 {1 g23  1 c7  0 j2}
     b2 a 1 {2 g23  2 c7  4 c5}
     a1 a 2 {0 g23  0 c7  2 c5}
     a3 a 2 {4 g23  4 c7  3 c5}
     b4 a 3 {3 g23  3 c7  1 c5}
-    b5 b 1 {1 g45  1 c9  0 c5}
+    b5 b 1 {1 g45  1 c9  0 j5}
     a2 b 1 {2 g45  2 c9  4 c2}
     b1 b 2 {0 g45  0 c9  2 c2}
     b3 b 2 {4 g45  4 c9  3 c2}
@@ -713,25 +716,36 @@ proc draw_ring {} {
     instance ring_loads $loads 0
     set right [expr {$loads + 8 * $ring_load_pitch + 0.2}]
 
-    # links: band track, drops on metal3 to the channel
-    array set drop_row {c2 cross_b g23 cross_a c5 cross_a g45 cross_b c7 cross_a c9 cross_b}
+    # links: metal5 band track, drops on metal3 to the channel
+    array set drop_row {c2 cross_b g23 cross_a c5 cross_a g45 cross_b c7 cross_a c9 cross_b j2 cross_b j5 cross_a}
+    array set jog_from {j2 c2 j5 c5}
     foreach {node band track drops} $ring_nodes {
         set band_y $ring_y(band_$band$track)
         set xs {}
         foreach {position column} $drops {
-            set x [expr {$first + $position * $ring_x(width) + $ring_x($column)}]
+            set cell_x [expr {$first + $position * $ring_x(width)}]
+            set x [expr {$cell_x + $ring_x($column)}]
             lappend xs $x
             set row_y $ring_y($drop_row($column))
             if {$column eq "g23" || $column eq "g45"} {
                 ring_via $x $row_y 3
+            } elseif {[info exists jog_from($column)]} {
+                set gate_x [expr {$cell_x + $ring_x($jog_from($column))}]
+                ring_via $gate_x $row_y 2
+                wire metal2 0.2 $gate_x $row_y $x $row_y
+                ring_cut 2 $x $row_y
             } else {
                 ring_stack $x $row_y 3
             }
             wire metal3 0.2 $x $row_y $x $band_y
-            ring_cut 2 $x $band_y
+            ring_cut 3 $x $band_y
+            # The metal4 pad is lengthened along the band to hold the
+            # metal's minimum area.
+            rect metal4 [expr {$x - 0.25}] [expr {$band_y - 0.15}] [expr {$x + 0.25}] [expr {$band_y + 0.15}]
+            ring_cut 4 $x $band_y
         }
         set xs [lsort -real $xs]
-        wire metal2 0.2 [lindex $xs 0] $band_y [lindex $xs end] $band_y
+        wire metal5 0.2 [lindex $xs 0] $band_y [lindex $xs end] $band_y
     }
 
     # phase wires: one length each, from the first cell to the right edge
