@@ -8,16 +8,18 @@
 
 * The source and sink idle in triode between edges, which bent the ring's
 * frequency by 1.7 C between the references at tt with 0.5 um channels.
-* At 1.2 um the bend is within 0.2 C at tt and ss_cold (ring_check), but
-* it stays near 1.4 C at ff_hot.
+* At 1.2 um the ring without wiring bent within 0.2 C at tt and ss_cold
+* and near 1.4 C at ff_hot. Drawn, with the source and sink raised for its
+* wiring, it bends 0.18 C at tt, 2.34 C at ss_cold and 1.07 C at ff_hot
+* (ring_check on the extracted ring, the layout key set for ring).
 *
 * stop high pulls out_a low and run low pulls out_b high. The latch is cut
 * from the stage rails while stopped, because in the one stage whose inputs
 * contradict its held outputs it would join both force devices through vp
 * and vn and draw about 34 uA.
 .subckt ring_stage vdd vss in_a in_b out_a out_b ictl nbias stop run
-xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=1.76u  l=1.2u   ng=1  ad=0.528p  as=0.528p  pd=4.12u ps=4.12u  $ source, 0.44 x ictl, long channel straightens f(ictl)
-xmsn   vn     nbias  vss    vss  sg13_lv_nmos  w=0.88u  l=1.2u   ng=1  ad=0.264p  as=0.264p  pd=2.36u ps=2.36u  $ sink, 0.44 x ictl, matches the source
+xmsp   vp     ictl   vdd    vdd  sg13_lv_pmos  w=4.72u  l=1.2u   ng=1  ad=1.416p  as=1.416p  pd=10.04u ps=10.04u  $ source, 1.18 x ictl for about 10 fF of wiring a node, long channel straightens f(ictl)
+xmsn   vn     nbias  vss    vss  sg13_lv_nmos  w=2.36u  l=1.2u   ng=1  ad=0.708p  as=0.708p  pd=5.32u ps=5.32u  $ sink, 1.18 x ictl, matches the source
 xmap   out_a  in_a   vp     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ switch, four times the latch
 xman   out_a  in_a   vn     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  ad=0.18p   as=0.18p   pd=1.8u  ps=1.8u   $ switch, four times the latch
 xmbp   out_b  in_b   vp     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  ad=0.36p   as=0.36p   pd=3u    ps=3u     $ switch, four times the latch
