@@ -391,9 +391,10 @@ proc latch_input {index} {
 
 # Rows of six samplers with the driver cell between the third and the
 # fourth. Below each row a lane of output tracks (q, and clk under the
-# middle row), above it a lane of input tracks between two vdd shields.
-# Every input track runs the full width and every drop the full lane, so
-# the input wires match in length, crossings and load.
+# middle row), above it a lane of input tracks with a vdd shield on each
+# side of every track. Every input track runs the full width and every
+# drop the full lane, so the input wires match in length, crossings and
+# load, and no input couples to another.
 proc draw_latch_bank {} {
     global latch latch_rows
 
@@ -420,12 +421,12 @@ proc draw_latch_bank {} {
     set pitch  $latch(track_pitch)
     set left   1.8
     set right  [expr {$left + 6 * $width + $driver + 1.0}]
-    set row_pitch [expr {$height + 8.2}]
+    set row_pitch [expr {$height + 10.7}]
     set gap [expr {0.6 + $latch(pitch) * ($latch(root_slots) - 1) + 1.0}]
     set vdd_x 0.5
     set vss_x 1.2
     set bottom 0.0
-    set top [expr {4.1 + 2 * $row_pitch + $height + 4.4}]
+    set top [expr {4.1 + 2 * $row_pitch + $height + 6.9}]
 
     # supply straps
     wire metal2 0.4 $vdd_x $bottom $vdd_x $top
@@ -452,17 +453,17 @@ proc draw_latch_bank {} {
 
         # input lane
         set lane [expr {$y + $height}]
-        foreach shield {0.6 4.1} {
-            set shield_y [expr {$lane + $shield}]
+        for {set shield 0} {$shield < 7} {incr shield} {
+            set shield_y [expr {$lane + 0.6 + 2 * $pitch * $shield}]
             wire metal3 0.2 0 $shield_y $right $shield_y
             latch_hop $vdd_x $shield_y 2 3
         }
         for {set position 0} {$position < 6} {incr position} {
             set index [lindex $latch_rows $row $position]
-            set track_y [expr {$lane + 1.1 + $pitch * $position}]
+            set track_y [expr {$lane + 1.1 + 2 * $pitch * $position}]
             set drop_x [expr {$sampler_x($row,$position) + 0.5}]
             wire metal3 0.2 0 $track_y $right $track_y
-            wire metal2 0.2 $drop_x [expr {$lane - 0.1}] $drop_x [expr {$lane + 1.1 + $pitch * 5}]
+            wire metal2 0.2 $drop_x [expr {$lane - 0.1}] $drop_x [expr {$lane + 1.1 + 2 * $pitch * 5}]
             latch_hop $drop_x $track_y 2 3
             set input_y([latch_input $index]) $track_y
         }
