@@ -13,7 +13,7 @@ MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS      := ring coarse_counter latch_bank
 CORE_GDS        := $(CORE_CELLS:%=build/core/%.gds)
 
-.PHONY: all rtl core core-plot curve check-curve convert convergence supply pair-dem pair-reset core-check crossed signoff test clean
+.PHONY: all rtl core core-plot curve check-curve convert convergence supply pair-dem pair-reset core-check sizing crossed signoff test clean
 
 all: rtl core
 
@@ -99,6 +99,13 @@ pair-reset:
 core-check:
 	mkdir -p build/records
 	signoff sim $(RECORDS) core_check --corner tt,ss_cold,ff_hot | tee build/records/core-check.txt
+
+# The drawn core's sizing benches, on the schematics with wire estimates
+sizing:
+	mkdir -p build/records
+	for bench in ring_sizing coarse_counter_sizing latch_bank_sizing; do \
+	  signoff sim $(RECORDS) $$bench --corner tt,ss_cold,ff_hot --schematic --samples 0 || exit 1; \
+	done | tee build/records/sizing.txt
 
 # Each block's shortest bench at the crossed corners. The start-up and
 # stability rows name their own temperatures, so those benches are held to

@@ -334,6 +334,16 @@ Other failures were met on the way.
        0.55 to 0.93 V.
      - The 1.5/4 um top source, in triode with 0.15 V across it, drove the OTA's output into its floor.
      - Top source 3/4 um: -0.28 mV there, and the phase margin still 59 deg or more.
+   * - The folding PMOS xm4 and xm5 sat 16 to 35 mV below their saturation voltage at every corner, and the
+       bottom OTA's tail cascode 7.9 mV below at ff_hot.
+     - In the diode branch xm4's gate voltage must hold both xm4 and its cascode xm6 saturated, which at
+       ff_hot left -12 mV for the two with 4/1 and 2/1 um; vcp only moves the share between them.
+     - xm6 and xm7 16/1 um (weak inversion), xm4 and xm5 0.6/1.2 um, xmb8 0.5/2.1 um and xmb11 3/3 um:
+       xm4 and xm5 16.5 to 28.1 mV, xm1c 41 mV at ff_hot. vcp cannot go lower, because the top OTA's
+       output cascode keeps only 25 mV at ff_hot. xm4 at 1.2/2.4 um took the phase margin to 51.3 deg.
+   * - With the ring's input as the V-to-I's load the cascode margin read 49.95 mV at ff_hot.
+     - The sink cascode's bias diode set the sink drain 8 mV high.
+     - Bias diode xmb2 2.1/8 um: 57.9 mV.
 
 1.9 Drawn core
 --------------
@@ -390,6 +400,46 @@ match, the extracted counter read -1 step. With the latch bank's root inverter d
 inverters three times wider, the extracted latch bank still read -7 steps (-7 with both), so its miss does
 not come from the edges of its clocks. Neither sizing is in cells/ yet, since the whole-macro rows have not
 run on it.
+
+The core was then drawn a second time by hand (scripts/core_layout.tcl), each leaf cell with its devices at
+written coordinates and each block a row or array of those cells. The table below keeps what each block met.
+Wiring is from ``signoff extract signoff/core.toml CELL``, the figures from the commands named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block, attempt
+     - Result
+     - Cause of the miss, or fix
+   * - Ring 1: a stage cell holding its two phase buffers (14.5 um pitch), links in bands above and below
+       the rows, stage current 1.275 times the control current.
+     - 9.6 to 11.6 fF a node; ring_mid 99.3 to 116.1 MHz (met); the ring alone bends 2.72 C at ss_cold
+       (ring_check) and draws 82.9 uA at tt.
+     - Links up to 29 um at the stage pitch, 5 to 9 um metal3 drops and four metal1 bars a node. The
+       current rose 2.9 times instead of about 1.5, and the switches and latch were not scaled with it.
+   * - Ring 2: links on metal5 with tracks 2.4 um apart, stage 1's input drops moved away from its outputs,
+       stage current 1.18 times the control current.
+     - 9.1 to 10.8 fF a node; ring_mid 95.5, 100.3 and 112.9 MHz; ring alone 0.18, 2.34 and 1.07 C at tt,
+       ss_cold and ff_hot, 79.6 uA at tt; span at ss_cold on 1.32 V 977 steps.
+     - The wiring is spread over the stage's own bars and gate lines, the drops and the bands, so no single
+       change inside this cell reaches 3 fF. A stage with its buffers in a row of their own (about 9.5 um
+       pitch) is the next step; about 3 fF a node would let the current fall to about 0.66 times.
+   * - Latch bank: sampler cell with node x on 3 um of metal1 inside the cell, three rows of six with the
+       branch driver at each row's centre and the root in the middle row, every input on a full-width
+       metal3 track between vdd shields.
+     - Branches 13.20, 13.24 and 13.10 fF, root 9.67 fF; inputs 17.5 to 17.7 fF, 0.09 fF between phases;
+       node x 0.92 fF, 0.04 fF of it to its own phase (11.1 fF and 2.08 fF before); detector -1 step at
+       every corner without mismatch.
+     - The first drawn bank's node x ran on a shared metal2 channel beside its own phase, its clock and y.
+       Rising data is still sampled 228 ps later than falling data at ss_cold (235 ps on the schematic),
+       because the first stage's NMOS is not clocked; that needs another sampler.
+   * - Coarse counter: one flip-flop cell used eight times, a logic cell for the complements and the
+       next-state multiplexers, a clock buffer after the phase's fixed first gate, in two rows.
+     - g0 to g3 19.2 to 24.8 fF, ckb0 and ckb5 18.3 and 18.1 fF; settles 0.555 ns after ph0 at ss_cold and
+       200 MHz; detector -1 step at every corner without mismatch.
+     - Most of the g wiring is coupling between neighbouring g tracks (3.8 to 5.0 fF each); shielding them
+       or a flip-flop with one stage less after the clock would bring the settling within one step.
 
 Failures met while drawing are kept with their fixes.
 

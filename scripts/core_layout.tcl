@@ -22,37 +22,29 @@ cd $out
 # ======================================================================
 
 # Coordinates are in um on a 5 nm grid. A leaf cell is drawn in its own
-# Magic cell with its origin at the lower left corner of its frame.
+# Magic cell with its origin at the lower left corner of its frame. The
+# procs take names that Magic's own commands do not use, because the kit's
+# device generator calls Magic's snap, port, wire and instance.
 set grid 0.005
 
-proc snap {value} {
+proc on_grid {value} {
     return [expr {round($value / $::grid) * $::grid}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    box [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
 # A wire of a given width along a path of points, one rectangle a leg.
-proc wire {layer width args} {
+proc paint_wire {layer width args} {
     set half [expr {$width / 2.0}]
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
         lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
                     [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
-}
-
-# Via from metal1 up to metal N (2 to 5), centred at x y, with landing pads.
-proc via {x y top} {
-    set layers {metal1 metal2 metal3 metal4 metal5}
-    for {set level 1} {$level < $top} {incr level} {
-        rect [lindex $layers [expr {$level - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        rect via$level [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
-    }
-    rect [lindex $layers [expr {$top - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # A MOS from the kit's generator, one cell a size. Gate contacts face the
@@ -73,13 +65,13 @@ proc mos {model width length} {
 # Places a device cell with the generator's origin at x y.
 proc place {cell x y} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x] [snap $y]
+    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
 }
 
 # Places a drawn leaf cell with its origin at x y.
-proc instance {cell x y} {
+proc place_cell {cell x y} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x] [snap $y]
+    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
 }
 
 # Starts an empty Magic cell.
@@ -92,10 +84,13 @@ proc begin {name} {
 }
 
 # Labels a port at x y on a metal layer, numbered in the schematic's order.
-proc port {name index layer x y} {
-    box [snap $x] [snap $y] [snap $x] [snap $y]
+# The label sits on a patch of its metal in the top cell, because Magic
+# moves a label that lies over a subcell's paint alone to space.
+proc label_port {name index layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     label $name FreeSans 0.1 0 0 0 c $layer
-    port make $index
+    magic::port make $index
 }
 
 proc finish {name} {
@@ -169,30 +164,8 @@ array set ring_x {
 # Leaf drawing
 # ----------------------------------------------------------------------
 
-# The kit's device generator labels its terminals with Magic's port command
-# and keeps the grid with Magic's snap, which the shared procs of the same
-# names hide. A generator call that meets them stops halfway, leaving a
-# device without contacts and Magic's units at internal. Both names are
-# therefore lent back to Magic for each device the ring generates.
-proc ring_device {model width length} {
-    rename ::port ::ring_shared_port
-    rename ::snap ::ring_shared_snap
-    interp alias {} ::port {} ::magic::port
-    interp alias {} ::snap {} ::magic::snap
-    set failed [catch {mos $model $width $length} cell]
-    interp alias {} ::port {}
-    interp alias {} ::snap {}
-    rename ::ring_shared_port ::port
-    rename ::ring_shared_snap ::snap
-    if {$failed} {
-        error $cell
-    }
-    return $cell
-}
-
 # Magic's GDS output cuts a via only from a drawn via at least 0.2 um
-# square (a 0.19 um cut and its 5 nm border), so the ring draws its own
-# vias rather than the shared via of 0.19 um.
+# square (a 0.19 um cut and its 5 nm border).
 proc ring_via {x y top} {
     for {set level 1} {$level < $top} {incr level} {
         ring_cut $level $x $y
@@ -231,7 +204,7 @@ proc ring_stack {x y top {along row}} {
 
 # A PMOS on the row plan, its diffusion bottom on p_bottom
 proc ring_pmos {x width length} {
-    place [ring_device sg13_lv_pmos $width $length] $x [expr {$::ring_y(p_bottom) - 0.095 + $width / 2.0}]
+    place [mos sg13_lv_pmos $width $length] $x [expr {$::ring_y(p_bottom) - 0.095 + $width / 2.0}]
 }
 
 # An NMOS on the row plan, its diffusion top on n_top. The generator draws
@@ -242,7 +215,7 @@ proc ring_nmos {x width length} {
     } else {
         set y [expr {$::ring_y(n_top) + 0.095 - $width / 2.0}]
     }
-    place [ring_device sg13_lv_nmos $width $length] $x $y
+    place [mos sg13_lv_nmos $width $length] $x $y
 }
 
 # Contact column of a device: side -1 left, 1 right. Offsets follow the
@@ -343,7 +316,7 @@ proc ring_dummy_nmos {x width length} {
 # Bias and control lines through a cell, on metal2 in the channel
 proc ring_lines {x1 x2} {
     foreach line {nbias stop run ictl} {
-        wire metal2 0.2 $x1 $::ring_y($line) $x2 $::ring_y($line)
+        paint_wire metal2 0.2 $x1 $::ring_y($line) $x2 $::ring_y($line)
     }
 }
 
@@ -412,7 +385,7 @@ proc ring_cell {} {
     rect metal1 $right(c0) $p_low $left(c1) $p_short
     ring_strip $left(c2)  $p_low [expr {$ring_y(vp) + 0.15}]
     ring_strip $right(c5) $p_low [expr {$ring_y(vp) + 0.15}]
-    wire metal2 0.2 $left(c1) $ring_y(vp) $right(c5) $ring_y(vp)
+    paint_wire metal2 0.2 $left(c1) $ring_y(vp) $right(c5) $ring_y(vp)
     foreach x [list $left(c1) $left(c2) $right(c5)] {
         ring_via $x $ring_y(vp) 2
     }
@@ -421,7 +394,7 @@ proc ring_cell {} {
     rect metal1 $right(c1) $n_short $left(c2) $n_high
     rect metal1 $right(c5) $n_short $left(c6) $n_high
     ring_strip $left(c6) [expr {$ring_y(vn) - 0.15}] $n_high
-    wire metal2 0.2 $right(c1) $ring_y(vn) $left(c6) $ring_y(vn)
+    paint_wire metal2 0.2 $right(c1) $ring_y(vn) $left(c6) $ring_y(vn)
     ring_via $right(c1) $ring_y(vn) 2
     ring_via $left(c6)  $ring_y(vn) 2
 
@@ -430,12 +403,12 @@ proc ring_cell {} {
     rect metal1 $right(c3) [ring_n_contact_bottom 0.15] $left(c4) $n_high
     ring_strip $left(c0)  $p_low [expr {$ring_y(row_p) + 0.15}]
     ring_strip $right(c3) $p_low [expr {$ring_y(row_p) + 0.15}]
-    wire metal2 0.2 $left(c0) $ring_y(row_p) $right(c3) $ring_y(row_p)
+    paint_wire metal2 0.2 $left(c0) $ring_y(row_p) $right(c3) $ring_y(row_p)
     ring_via $left(c0)  $ring_y(row_p) 2
     ring_via $right(c3) $ring_y(row_p) 2
     ring_strip $right(c3) [expr {$ring_y(row_n) - 0.15}] $n_high
     ring_strip $right(c6) [expr {$ring_y(row_n) - 0.15}] $n_high
-    wire metal2 0.2 $right(c3) $ring_y(row_n) $right(c6) $ring_y(row_n)
+    paint_wire metal2 0.2 $right(c3) $ring_y(row_n) $right(c6) $ring_y(row_n)
     ring_via $right(c3) $ring_y(row_n) 2
     ring_via $right(c6) $ring_y(row_n) 2
 
@@ -443,10 +416,10 @@ proc ring_cell {} {
     ring_output_bar $right(c2) $ring_x(g23) $left(c3)
     ring_strip $left(c0)  [expr {$ring_y(row_n) - 0.15}] $n_high
     ring_strip $right(c2) [expr {$ring_y(row_n) - 0.15}] $n_high
-    wire metal2 0.2 $left(c0) $ring_y(row_n) $right(c2) $ring_y(row_n)
+    paint_wire metal2 0.2 $left(c0) $ring_y(row_n) $right(c2) $ring_y(row_n)
     ring_via $left(c0)  $ring_y(row_n) 2
     ring_via $right(c2) $ring_y(row_n) 2
-    wire metal2 0.2 $ring_x(g23) $ring_y(cross_a) $ring_x(c4) $ring_y(cross_a)
+    paint_wire metal2 0.2 $ring_x(g23) $ring_y(cross_a) $ring_x(c4) $ring_y(cross_a)
     ring_via $ring_x(g23) $ring_y(cross_a) 2
     ring_via $ring_x(c4)  $ring_y(cross_a) 2
 
@@ -454,10 +427,10 @@ proc ring_cell {} {
     ring_output_bar $right(c4) $ring_x(g45) $left(c5)
     ring_strip $left(c5) $p_low [expr {$ring_y(row_p) + 0.15}]
     ring_strip $left(c6) $p_low [expr {$ring_y(row_p) + 0.15}]
-    wire metal2 0.2 $left(c5) $ring_y(row_p) $left(c6) $ring_y(row_p)
+    paint_wire metal2 0.2 $left(c5) $ring_y(row_p) $left(c6) $ring_y(row_p)
     ring_via $left(c5) $ring_y(row_p) 2
     ring_via $left(c6) $ring_y(row_p) 2
-    wire metal2 0.2 $ring_x(c3) $ring_y(cross_b) $ring_x(g45) $ring_y(cross_b)
+    paint_wire metal2 0.2 $ring_x(c3) $ring_y(cross_b) $ring_x(g45) $ring_y(cross_b)
     ring_via $ring_x(c3)  $ring_y(cross_b) 2
     ring_via $ring_x(g45) $ring_y(cross_b) 2
 
@@ -479,7 +452,7 @@ proc ring_cell {} {
         set out $right($second)
         ring_stack $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] 3 column
         ring_stack $out 7.60 3 column
-        wire metal3 0.3 $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] $out 7.60
+        paint_wire metal3 0.3 $out [expr {[ring_n_contact_bottom 0.5] + 0.18}] $out 7.60
     }
     finish ring_cell
 }
@@ -528,9 +501,9 @@ proc ring_control {} {
     }
 
     # en and ring_on in from the left
-    wire metal2 0.2 0 $ring_y(cross_a) $ring_k(k0) $ring_y(cross_a)
+    paint_wire metal2 0.2 0 $ring_y(cross_a) $ring_k(k0) $ring_y(cross_a)
     ring_via $ring_k(k0) $ring_y(cross_a) 2
-    wire metal2 0.2 0 $ring_y(cross_b) $ring_k(k1) $ring_y(cross_b)
+    paint_wire metal2 0.2 0 $ring_y(cross_b) $ring_k(k1) $ring_y(cross_b)
     ring_via $ring_k(k1) $ring_y(cross_b) 2
 
     # stop: nand output across both rows, out to the stages and the inverter
@@ -538,7 +511,7 @@ proc ring_control {} {
     rect metal1 $bar $n_short [expr {$bar + 0.2}] $p_short
     rect metal1 $bar $p_low [expr {$ring_k(k1) - 0.255}] $p_short
     ring_via [expr {$bar + 0.1}] $ring_y(stop) 2
-    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(stop) $ring_k(width) $ring_y(stop)
+    paint_wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(stop) $ring_k(width) $ring_y(stop)
     ring_via $ring_k(k2) $ring_y(stop) 2
 
     # nand pull-down stack
@@ -546,7 +519,7 @@ proc ring_control {} {
     set stack_right [expr {$ring_k(k1) - 0.255}]
     ring_strip $stack_left  [expr {$ring_y(row_n) - 0.15}] $n_high
     ring_strip $stack_right [expr {$ring_y(row_n) - 0.15}] $n_high
-    wire metal2 0.2 $stack_left $ring_y(row_n) $stack_right $ring_y(row_n)
+    paint_wire metal2 0.2 $stack_left $ring_y(row_n) $stack_right $ring_y(row_n)
     ring_via $stack_left  $ring_y(row_n) 2
     ring_via $stack_right $ring_y(row_n) 2
     ring_to_vdd [expr {$ring_k(k0) - 0.255}]
@@ -557,7 +530,7 @@ proc ring_control {} {
     set bar [expr {$ring_k(k2) + 0.385}]
     rect metal1 $bar [ring_n_contact_bottom 0.15] [expr {$bar + 0.2}] $p_short
     ring_via [expr {$bar + 0.1}] $ring_y(run) 2
-    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(run) $ring_k(width) $ring_y(run)
+    paint_wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(run) $ring_k(width) $ring_y(run)
     ring_to_vdd [expr {$ring_k(k2) - 0.255}]
     ring_to_vss [expr {$ring_k(k2) - 0.255}]
 
@@ -566,12 +539,12 @@ proc ring_control {} {
     rect metal1 $bar [ring_n_contact_bottom 0.5] [expr {$bar + 0.2}] [ring_p_contact_top 1.0]
     rect metal1 [expr {$ring_k(k3) - 0.58}] $n_gate_low [expr {$bar + 0.2}] $n_gate_high
     ring_via [expr {$bar + 0.1}] $ring_y(nbias) 2
-    wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(nbias) $ring_k(width) $ring_y(nbias)
+    paint_wire metal2 0.2 [expr {$bar + 0.1}] $ring_y(nbias) $ring_k(width) $ring_y(nbias)
     ring_to_vdd [expr {$ring_k(k3) - 0.79}]
     ring_to_vss [expr {$ring_k(k3) - 0.79}]
 
     # ictl: input diode, and the gates of the bias copy
-    wire metal2 0.2 0 $ring_y(ictl) $ring_k(width) $ring_y(ictl)
+    paint_wire metal2 0.2 0 $ring_y(ictl) $ring_k(width) $ring_y(ictl)
     foreach column {k3 k4 k5} {
         set x $ring_k($column)
         rect metal1 [expr {$x - 0.15}] [expr {$ring_y(ictl) - 0.15}] [expr {$x + 0.15}] $p_gate_high
@@ -643,7 +616,7 @@ proc ring_loads {} {
         rect metal1 $drain [ring_n_contact_bottom 0.5] [expr {$drain + 0.2}] [ring_p_contact_top 1.0]
         set phase_y [ring_phase_y $ring_loaded($i)]
         ring_stack $x 5.30 3
-        wire metal3 0.3 $x 5.30 $x $phase_y
+        paint_wire metal3 0.3 $x 5.30 $x $phase_y
         ring_cut 3 $x $phase_y
     }
     finish ring_loads
@@ -652,17 +625,6 @@ proc ring_loads {} {
 # ----------------------------------------------------------------------
 # Ring block
 # ----------------------------------------------------------------------
-
-# The shared port proc shadows Magic's own port command, which it then
-# calls, so the ring labels its ports here through magic::port. The label
-# sits on a patch of its metal in the top cell, since Magic moves a label
-# over a subcell's paint to space.
-proc ring_port {name index layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name FreeSans 0.1 0 0 0 c $layer
-    magic::port make $index
-}
 
 # Cell positions 0 to 4 hold stages 1 5 2 4 3, so that no link spans more
 # than two cells. Each node: its band, its track (1 nearest the cell) and
@@ -705,15 +667,15 @@ proc draw_ring {} {
     begin ring
     set buffers_width [expr {$ring_x(width) - $ring_x(c6) - 0.55}]
     set first [expr {$ring_k(width) + $buffers_width}]
-    instance ring_control 0 0
-    instance ring_dummy_buffers $ring_k(width) 0
+    place_cell ring_control 0 0
+    place_cell ring_dummy_buffers $ring_k(width) 0
     for {set position 0} {$position < 5} {incr position} {
-        instance ring_cell [expr {$first + $position * $ring_x(width)}] 0
+        place_cell ring_cell [expr {$first + $position * $ring_x(width)}] 0
     }
     set dummy [expr {$first + 5 * $ring_x(width)}]
-    instance ring_dummy_stage $dummy 0
+    place_cell ring_dummy_stage $dummy 0
     set loads [expr {$dummy + $ring_x(c6) + 0.55}]
-    instance ring_loads $loads 0
+    place_cell ring_loads $loads 0
     set right [expr {$loads + 8 * $ring_load_pitch + 0.2}]
 
     # links: metal5 band track, drops on metal3 to the channel
@@ -732,12 +694,12 @@ proc draw_ring {} {
             } elseif {[info exists jog_from($column)]} {
                 set gate_x [expr {$cell_x + $ring_x($jog_from($column))}]
                 ring_via $gate_x $row_y 2
-                wire metal2 0.2 $gate_x $row_y $x $row_y
+                paint_wire metal2 0.2 $gate_x $row_y $x $row_y
                 ring_cut 2 $x $row_y
             } else {
                 ring_stack $x $row_y 3
             }
-            wire metal3 0.2 $x $row_y $x $band_y
+            paint_wire metal3 0.2 $x $row_y $x $band_y
             ring_cut 3 $x $band_y
             # The metal4 pad is lengthened along the band to hold the
             # metal's minimum area.
@@ -745,20 +707,20 @@ proc draw_ring {} {
             ring_cut 4 $x $band_y
         }
         set xs [lsort -real $xs]
-        wire metal5 0.2 [lindex $xs 0] $band_y [lindex $xs end] $band_y
+        paint_wire metal5 0.2 [lindex $xs 0] $band_y [lindex $xs end] $band_y
     }
 
     # phase wires: one length each, from the first cell to the right edge
     for {set phase 0} {$phase < 10} {incr phase} {
         set y [ring_phase_y $phase]
-        wire metal4 0.2 $first $y $right $y
+        paint_wire metal4 0.2 $first $y $right $y
     }
     foreach {position phases} $ring_phases {
         foreach column {c8 c10} phase $phases {
             set x [expr {$first + $position * $ring_x(width) + $ring_x($column) + 0.255}]
             set y [ring_phase_y $phase]
             set low [expr {[ring_n_contact_bottom 0.5] + 0.18}]
-            wire metal3 0.3 $x [expr {min($y, $low)}] $x [expr {max($y, 7.60)}]
+            paint_wire metal3 0.3 $x [expr {min($y, $low)}] $x [expr {max($y, 7.60)}]
             ring_cut 3 $x $y
         }
     }
@@ -766,7 +728,7 @@ proc draw_ring {} {
     # shields over the rails, tied down at the right edge
     foreach rail {vss vdd} {
         set y $ring_y($rail)
-        wire metal4 0.2 $first $y $right $y
+        paint_wire metal4 0.2 $first $y $right $y
         set x [expr {$right - 0.5}]
         ring_via $x $y 4
         rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
@@ -774,13 +736,13 @@ proc draw_ring {} {
     }
 
     # ports
-    ring_port vdd     1 metal1 0.1 $ring_y(vdd)
-    ring_port vss     2 metal1 0.1 $ring_y(vss)
-    ring_port en      3 metal2 0.1 $ring_y(cross_a)
-    ring_port ring_on 4 metal2 0.1 $ring_y(cross_b)
-    ring_port ictl    5 metal2 0.1 $ring_y(ictl)
+    label_port vdd     1 metal1 0.1 $ring_y(vdd)
+    label_port vss     2 metal1 0.1 $ring_y(vss)
+    label_port en      3 metal2 0.1 $ring_y(cross_a)
+    label_port ring_on 4 metal2 0.1 $ring_y(cross_b)
+    label_port ictl    5 metal2 0.1 $ring_y(ictl)
     for {set phase 0} {$phase < 10} {incr phase} {
-        ring_port ph$phase [expr {6 + $phase}] metal4 [expr {$right - 0.1}] [ring_phase_y $phase]
+        label_port ph$phase [expr {6 + $phase}] metal4 [expr {$right - 0.1}] [ring_phase_y $phase]
     }
     finish ring
 }
@@ -839,7 +801,7 @@ proc cc_pmos {width x} {
 
 # Via1 with its metal1 end caps vertical and its metal2 end caps horizontal.
 # Magic cuts a 0.19 um via only from a 0.2 um square, so every via here is
-# painted 0.2 um square (the shared via proc paints 0.19 um and gets none).
+# painted 0.2 um square.
 proc cc_via1 {x y} {
     rect via1   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
@@ -1182,36 +1144,10 @@ proc cc_draw_logic {} {
 # Block
 # ----------------------------------------------------------------------
 
-# Magic's own port command, which the shared port proc shadows, with a
-# patch of metal under the label in the top cell.
-proc cc_port {name index layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name FreeSans 0.1 0 0 0 c $layer
-    magic::port make $index
-}
-
-# The kit's generator calls Magic's own port, instance, snap and wire, which
-# the shared procs of the same names shadow; a generator stopped by them
-# leaves a device with one contact and Magic in internal units. The devices
-# are therefore generated first, with Magic's commands restored meanwhile.
+# The device cells are generated before any leaf cell is drawn.
 proc cc_generate {sizes} {
-    set shadowed {port instance snap wire}
-    foreach name $shadowed {
-        rename ::$name ::cc_shared_$name
-        interp alias {} ::$name {} ::magic::$name
-    }
-    set failed [catch {
-        foreach size $sizes {
-            mos {*}$size 0.13
-        }
-    } message]
-    foreach name $shadowed {
-        rename ::$name {}
-        rename ::cc_shared_$name ::$name
-    }
-    if {$failed} {
-        error $message
+    foreach size $sizes {
+        mos {*}$size 0.13
     }
 }
 
@@ -1237,13 +1173,13 @@ proc draw_coarse_counter {} {
     set start 6.0
     set right [expr {$start + 4 * $::cc_flop + $logic}]
     foreach y [list 0 $row] {
-        instance coarse_counter_strap 0 $y
-        instance coarse_counter_clock 1.2 $y
+        place_cell coarse_counter_strap 0 $y
+        place_cell coarse_counter_clock 1.2 $y
         for {set bit 0} {$bit < 4} {incr bit} {
-            instance coarse_counter_flop [expr {$start + $bit * $::cc_flop}] $y
+            place_cell coarse_counter_flop [expr {$start + $bit * $::cc_flop}] $y
         }
     }
-    instance coarse_counter_logic [expr {$start + 4 * $::cc_flop}] 0
+    place_cell coarse_counter_logic [expr {$start + 4 * $::cc_flop}] 0
 
     # well past the copy row's last tap
     set end [expr {$start + 4 * $::cc_flop}]
@@ -1302,13 +1238,13 @@ proc draw_coarse_counter {} {
     }
 
     # ports
-    cc_port vdd 1 metal1 0.1 $::cc_vdd_rail
-    cc_port vss 2 metal1 0.1 0.15
-    cc_port ph0 3 metal2 0.1 [cc_track 5]
-    cc_port ph5 4 metal2 0.1 [expr {$row + [cc_track 5]}]
+    label_port vdd 1 metal1 0.1 $::cc_vdd_rail
+    label_port vss 2 metal1 0.1 0.15
+    label_port ph0 3 metal2 0.1 [cc_track 5]
+    label_port ph5 4 metal2 0.1 [expr {$row + [cc_track 5]}]
     for {set bit 0} {$bit < 4} {incr bit} {
-        cc_port g$bit [expr {5 + $bit}] metal2 [expr {$right - 0.1}] [cc_track [expr {4 + $bit}]]
-        cc_port c$bit [expr {9 + $bit}] metal2 [expr {$right - 0.1}] [expr {$row + [cc_track [expr {4 + $bit}]]}]
+        label_port g$bit [expr {5 + $bit}] metal2 [expr {$right - 0.1}] [cc_track [expr {4 + $bit}]]
+        label_port c$bit [expr {9 + $bit}] metal2 [expr {$right - 0.1}] [expr {$row + [cc_track [expr {4 + $bit}]]}]
     }
     finish coarse_counter
 }
@@ -1373,13 +1309,13 @@ proc latch_rails {width} {
 proc latch_to_vdd {x} {
     global latch
     set x [expr {$x - $latch(source_offset)}]
-    wire metal1 0.16 $x $latch(pcontact_y) $x [expr {$latch(height) - 0.30}]
+    paint_wire metal1 0.16 $x $latch(pcontact_y) $x [expr {$latch(height) - 0.30}]
 }
 
 proc latch_to_vss {x} {
     global latch
     set x [expr {$x - $latch(source_offset)}]
-    wire metal1 0.16 $x $latch(ncontact_y) $x 0.30
+    paint_wire metal1 0.16 $x $latch(ncontact_y) $x 0.30
 }
 
 # One gate for a PMOS and the NMOS below it.
@@ -1391,15 +1327,6 @@ proc latch_gate_strip {x} {
 # the minimum metal area.
 proc latch_gate_pad {x y} {
     rect metal1 [expr {$x - 0.45}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
-
-# Port label as the shared port proc gives it. That proc is named like
-# Magic's own port command and calls itself, so the label is made here
-# through magic::port.
-proc latch_port {name index layer x y} {
-    box [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name FreeSans 0.1 0 0 0 c $layer
-    magic::port make $index
 }
 
 # ----------------------------------------------------------------------
@@ -1452,43 +1379,43 @@ proc draw_latch_sampler {} {
     # series nodes a, b and c
     set pc $latch(pcontact_y)
     set nc $latch(ncontact_y)
-    wire metal1 0.16 [expr {$c1 + $source}] $pc [expr {$c2 - $source}] $pc
-    wire metal1 0.16 [expr {$c2 + $source}] $nc [expr {$c3 - $source}] $nc
-    wire metal1 0.16 [expr {$c4 + $source}] $nc [expr {$c5 - $source}] $nc
+    paint_wire metal1 0.16 [expr {$c1 + $source}] $pc [expr {$c2 - $source}] $pc
+    paint_wire metal1 0.16 [expr {$c2 + $source}] $nc [expr {$c3 - $source}] $nc
+    paint_wire metal1 0.16 [expr {$c4 + $source}] $nc [expr {$c5 - $source}] $nc
 
     # node x
     set channel $latch(channel_y)
     set ngate $latch(ngate_y)
-    wire metal1 0.16 [expr {$c1 + $drain}] $nc [expr {$c1 + $drain}] $channel $c3 $channel $c3 $ngate
-    wire metal1 0.16 [expr {$c2 + $drain}] $pc [expr {$c2 + $drain}] $channel
+    paint_wire metal1 0.16 [expr {$c1 + $drain}] $nc [expr {$c1 + $drain}] $channel $c3 $channel $c3 $ngate
+    paint_wire metal1 0.16 [expr {$c2 + $drain}] $pc [expr {$c2 + $drain}] $channel
 
     # node y
-    wire metal1 0.16 [expr {$c3 + $drain}] $pc [expr {$c3 + $drain}] $nc
-    wire metal1 0.16 [expr {$c3 + $drain}] $ngate $c4 $ngate
+    paint_wire metal1 0.16 [expr {$c3 + $drain}] $pc [expr {$c3 + $drain}] $nc
+    paint_wire metal1 0.16 [expr {$c3 + $drain}] $ngate $c4 $ngate
 
     # node qb
-    wire metal1 0.16 [expr {$c4 + $drain}] $pc [expr {$c4 + $drain}] $channel \
+    paint_wire metal1 0.16 [expr {$c4 + $drain}] $pc [expr {$c4 + $drain}] $channel \
         [expr {$c5 + $drain}] $channel [expr {$c5 + $drain}] $nc
-    wire metal1 0.16 [expr {$c5 + $drain}] $ngate $c6 $ngate
+    paint_wire metal1 0.16 [expr {$c5 + $drain}] $ngate $c6 $ngate
 
     # output q, down on metal2
     set q_x [expr {$c6 + $drain}]
-    wire metal1 0.16 $q_x $pc $q_x $nc
+    paint_wire metal1 0.16 $q_x $pc $q_x $nc
     latch_hop $q_x $latch(join_y) 1 2
-    wire metal2 0.2 $q_x $latch(join_y) $q_x 0.1
+    paint_wire metal2 0.2 $q_x $latch(join_y) $q_x 0.1
 
     # input d, up on metal2
     set d_x [expr {$c1 - 0.1}]
     latch_hop $d_x $latch(pvia_y) 1 2
-    wire metal2 0.2 $d_x $latch(pvia_y) $d_x [expr {$latch(height) - 0.1}]
+    paint_wire metal2 0.2 $d_x $latch(pvia_y) $d_x [expr {$latch(height) - 0.1}]
 
     # clock line on metal3
     latch_hop [expr {$c2 - 0.1}] $latch(pvia_y) 1 3
     latch_hop [expr {$c3 - 0.1}] $latch(pvia_y) 1 3
     latch_hop [expr {$c5 - 0.1}] $latch(nvia_y) 1 2
-    wire metal2 0.2 [expr {$c5 - 0.1}] $latch(nvia_y) [expr {$c5 - 0.1}] $latch(pvia_y)
+    paint_wire metal2 0.2 [expr {$c5 - 0.1}] $latch(nvia_y) [expr {$c5 - 0.1}] $latch(pvia_y)
     latch_hop [expr {$c5 - 0.1}] $latch(pvia_y) 2 3
-    wire metal3 0.3 0 $latch(pvia_y) $width $latch(pvia_y)
+    paint_wire metal3 0.3 0 $latch(pvia_y) $width $latch(pvia_y)
 
     finish latch_bank_sampler
 }
@@ -1519,13 +1446,13 @@ proc latch_inverter {first fingers} {
         latch_gate_pad $x $latch(ngate_y)
         latch_to_vdd $x
         latch_to_vss $x
-        wire metal1 0.16 [expr {$x + $drain}] $latch(pcontact_y) [expr {$x + $drain}] $latch(ncontact_y)
+        paint_wire metal1 0.16 [expr {$x + $drain}] $latch(pcontact_y) [expr {$x + $drain}] $latch(ncontact_y)
         latch_hop [expr {$x + $drain}] $latch(join_y) 1 2
     }
     if {$fingers > 1} {
         rect  poly [expr {$first - 0.065}] [expr {$latch(channel_y) - 0.1}] \
                    [expr {$last + 0.065}]  [expr {$latch(channel_y) + 0.1}]
-        wire metal2 0.2 [expr {$first + $drain}] $latch(join_y) [expr {$last + $drain}] $latch(join_y)
+        paint_wire metal2 0.2 [expr {$first + $drain}] $latch(join_y) [expr {$last + $drain}] $latch(join_y)
     }
 }
 
@@ -1543,19 +1470,19 @@ proc draw_latch_driver {name with_root} {
     # branch inverter: ckr in, ck out to the row's clock line
     latch_inverter $branch $latch(branch_fingers)
     latch_hop $gap 1.2 1 4
-    wire metal1 0.16 $gap 1.2 $gap $latch(ngate_y) $branch $latch(ngate_y)
-    wire metal2 0.3 [expr {$branch + $drain}] $latch(join_y) [expr {$branch + $drain}] $latch(pvia_y)
+    paint_wire metal1 0.16 $gap 1.2 $gap $latch(ngate_y) $branch $latch(ngate_y)
+    paint_wire metal2 0.3 [expr {$branch + $drain}] $latch(join_y) [expr {$branch + $drain}] $latch(pvia_y)
     latch_hop [expr {$branch + $drain}] $latch(pvia_y) 2 3
-    wire metal3 0.3 0 $latch(pvia_y) $width $latch(pvia_y)
+    paint_wire metal3 0.3 0 $latch(pvia_y) $width $latch(pvia_y)
 
     # root inverter: clk in from below, ckr out to the ckr column
     if {$with_root} {
         set root 0.6
         set last [expr {$root + $latch(pitch) * ($latch(root_fingers) - 1)}]
         latch_inverter $root $latch(root_fingers)
-        wire metal2 0.2 [expr {$last + $drain}] $latch(join_y) $gap $latch(join_y) $gap 1.2
+        paint_wire metal2 0.2 [expr {$last + $drain}] $latch(join_y) $gap $latch(join_y) $gap 1.2
         latch_hop [expr {$root - 0.1}] $latch(nvia_y) 1 2
-        wire metal2 0.2 [expr {$root - 0.1}] $latch(nvia_y) [expr {$root - 0.1}] 0.1
+        paint_wire metal2 0.2 [expr {$root - 0.1}] $latch(nvia_y) [expr {$root - 0.1}] 0.1
     }
 
     finish $name
@@ -1591,17 +1518,10 @@ proc latch_input {index} {
 proc draw_latch_bank {} {
     global latch latch_rows
 
-    # The kit's generator labels its terminals with Magic's port command,
-    # which the shared port proc hides. Without it the generator stops
-    # after the first contact and leaves Magic's units at internal, so the
-    # device cells are made first with Magic's command put back.
-    rename port latch_shared_port
-    interp alias {} port {} magic::port
+    # device cells first
     foreach {model width} {sg13_lv_nmos 0.15 sg13_lv_nmos 0.3 sg13_lv_pmos 0.3 sg13_lv_pmos 0.6} {
         mos $model $width 0.13
     }
-    interp alias {} port {}
-    rename latch_shared_port port
 
     draw_latch_sampler
     draw_latch_driver latch_bank_driver 0
@@ -1622,8 +1542,8 @@ proc draw_latch_bank {} {
     set top [expr {4.1 + 2 * $row_pitch + $height + 6.9}]
 
     # supply straps
-    wire metal2 0.4 $vdd_x $bottom $vdd_x $top
-    wire metal2 0.4 $vss_x $bottom $vss_x $top
+    paint_wire metal2 0.4 $vdd_x $bottom $vdd_x $top
+    paint_wire metal2 0.4 $vss_x $bottom $vss_x $top
 
     set index_of_port 0
     foreach row {0 1 2} {
@@ -1633,10 +1553,10 @@ proc draw_latch_bank {} {
         # cells
         for {set position 0} {$position < 6} {incr position} {
             set x [expr {$left + $position * $width + ($position >= 3 ? $driver : 0)}]
-            instance latch_bank_sampler $x $y
+            place_cell latch_bank_sampler $x $y
             set sampler_x($row,$position) $x
         }
-        instance [expr {$row == 1 ? "latch_bank_driver_root" : "latch_bank_driver"}] $driver_x $y
+        place_cell [expr {$row == 1 ? "latch_bank_driver_root" : "latch_bank_driver"}] $driver_x $y
 
         # rails to the straps
         rect metal1 0.3 [expr {$y + 0.04}] $left [expr {$y + 0.30}]
@@ -1648,15 +1568,15 @@ proc draw_latch_bank {} {
         set lane [expr {$y + $height}]
         for {set shield 0} {$shield < 7} {incr shield} {
             set shield_y [expr {$lane + 0.6 + 2 * $pitch * $shield}]
-            wire metal3 0.2 0 $shield_y $right $shield_y
+            paint_wire metal3 0.2 0 $shield_y $right $shield_y
             latch_hop $vdd_x $shield_y 2 3
         }
         for {set position 0} {$position < 6} {incr position} {
             set index [lindex $latch_rows $row $position]
             set track_y [expr {$lane + 1.1 + 2 * $pitch * $position}]
             set drop_x [expr {$sampler_x($row,$position) + 0.5}]
-            wire metal3 0.2 0 $track_y $right $track_y
-            wire metal2 0.2 $drop_x [expr {$lane - 0.1}] $drop_x [expr {$lane + 1.1 + 2 * $pitch * 5}]
+            paint_wire metal3 0.2 0 $track_y $right $track_y
+            paint_wire metal2 0.2 $drop_x [expr {$lane - 0.1}] $drop_x [expr {$lane + 1.1 + 2 * $pitch * 5}]
             latch_hop $drop_x $track_y 2 3
             set input_y([latch_input $index]) $track_y
         }
@@ -1666,9 +1586,9 @@ proc draw_latch_bank {} {
             set index [lindex $latch_rows $row $position]
             set track_y [expr {$y - 0.6 - $pitch * $position}]
             set drop_x [expr {$sampler_x($row,$position) + 7.0}]
-            wire metal2 0.2 $drop_x [expr {$y + 0.1}] $drop_x $track_y
+            paint_wire metal2 0.2 $drop_x [expr {$y + 0.1}] $drop_x $track_y
             latch_hop $drop_x $track_y 2 3
-            wire metal3 0.2 $drop_x $track_y $right $track_y
+            paint_wire metal3 0.2 $drop_x $track_y $right $track_y
             set output_y(q$index) $track_y
         }
 
@@ -1676,26 +1596,26 @@ proc draw_latch_bank {} {
         if {$row == 1} {
             set clk_x [expr {$driver_x + 0.5}]
             set clk_y [expr {$y - 0.6 - $pitch * 6}]
-            wire metal2 0.2 $clk_x [expr {$y + 0.1}] $clk_x $clk_y
+            paint_wire metal2 0.2 $clk_x [expr {$y + 0.1}] $clk_x $clk_y
             latch_hop $clk_x $clk_y 2 3
-            wire metal3 0.2 0 $clk_y $clk_x $clk_y
+            paint_wire metal3 0.2 0 $clk_y $clk_x $clk_y
         }
     }
 
     # ckr from the root to the three branch drivers
     set ckr_x [expr {$left + 3 * $width + $gap}]
-    wire metal4 0.3 $ckr_x [expr {4.1 + 1.2}] $ckr_x [expr {4.1 + 2 * $row_pitch + 1.2}]
+    paint_wire metal4 0.3 $ckr_x [expr {4.1 + 1.2}] $ckr_x [expr {4.1 + 2 * $row_pitch + 1.2}]
 
     # ports
     set index 0
-    latch_port vdd [incr index] metal2 $vdd_x [expr {$top - 0.2}]
-    latch_port vss [incr index] metal2 $vss_x [expr {$top - 0.2}]
-    latch_port clk [incr index] metal3 0.2 $clk_y
+    label_port vdd [incr index] metal2 $vdd_x [expr {$top - 0.2}]
+    label_port vss [incr index] metal2 $vss_x [expr {$top - 0.2}]
+    label_port clk [incr index] metal3 0.2 $clk_y
     foreach name {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 g0 g1 g2 g3 c0 c1 c2 c3} {
-        latch_port $name [incr index] metal3 0.2 $input_y($name)
+        label_port $name [incr index] metal3 0.2 $input_y($name)
     }
     for {set bit 0} {$bit < 18} {incr bit} {
-        latch_port q$bit [incr index] metal3 [expr {$right - 0.2}] $output_y(q$bit)
+        label_port q$bit [incr index] metal3 [expr {$right - 0.2}] $output_y(q$bit)
     }
 
     finish latch_bank
