@@ -157,29 +157,44 @@ pending list; the conversions set its length. The CI run of the previous landing
 ## 5 Drawn core
 
 The ring, coarse counter and latch bank are drawn by scripts/core_layout.tcl, which Magic runs in batch
-(`make core`, into build/core/). It reads each block's devices, sizes and nets from its schematic in cells/,
-places the kit's generated devices and wires them. A block is a row of columns, the n-th PMOS of a group over
-the n-th NMOS, with one metal2 track a net in the channel between the rows, reached on metal1. Where the wires
-of two nets come down and up one column, the NMOS net takes the lower track, and a PMOS and an NMOS share a
-column only when that order stays free of cycles. Substrate and well taps run the length of the block. The
-ring is a row of such cells, a stage and its two phase buffers in each, in the order 1 5 2 4 3 with a dummy
-buffer pair at the left end, joined on metal5. The ten phase wires are drawn to one length and carry the same
-dummy load, and the latch bank's three clock branches each drive six neighbouring samplers over tracks of one
-length. Ports are labelled at the block's edge: supplies, enables, clocks and data inputs on the left,
-outputs on the right.
+(`make core`, into build/core/). The script reads no netlist. Each leaf cell is drawn by hand, with every
+device from the kit's generator at written coordinates and every wire as written, and each block is a row or
+array of those cells by abutment with the short wires between them written out. Every bench of
+signoff/loctherm.toml simulates the three blocks extracted, with their wiring.
 
-The table below gives the size of each drawn block (signoff/core.toml, CI run).
+The ring is a row of seven cells: a control cell with the enable driver and the input mirror, a tied-off
+copy of a buffer half, the five stages in the order 1 5 2 4 3, so that no link spans more than two cells, a
+tied-off copy of a stage half, and the eight dummy clock loads. Every stage therefore has the same
+neighbours. A stage cell holds the stage and its two phase buffers. The links between stages run in bands
+above and below the row, with a stage's two outputs always in different bands. The ten phase wires run on
+metal4 over the whole block to its right edge, one length each and shielded from the rails, and
+complementary phases are never neighbours.
 
-| Block | MOS | Size | Area |
-|---|---|---|---|
-| ring | 135, and 8 dummies | 129.8 x 20.8 um | 2708 um2 |
-| coarse_counter | 130 | 108.1 x 17.9 um | 1936 um2 |
-| latch_bank | 206 | 168.6 x 23.6 um | 3991 um2 |
+The latch bank is three rows of six samplers. Each row is clocked by one branch driver at its centre, and
+the root sits in the middle row's driver cell. Row 0 (ck0) samples ph0 to ph4 and g0, row 1 (ck1) ph5 to ph9
+and g1, row 2 (ck2) g2, g3 and c0 to c3, so complementary phases sit in different rows. Every input runs on a
+full-width metal3 track between vdd shields, with a drop the full height of its lane, so the 18 inputs match
+in length and load. A sampler's dynamic node x stays on about 3 um of metal1 inside its cell.
+
+The coarse counter is two rows, the counter below and the copy register above, each a strap, a clock buffer
+and four flip-flop cells of one drawing, with the next-state logic at the right end of the counter row. Each
+phase sees only the one small gate that the ring copies as a dummy load, and a buffer after it drives ckb.
+
+The table below gives each drawn block and its extracted wiring on the nets that matter
+(`signoff extract signoff/core.toml CELL`; sizes from the CI run).
+
+| Block | MOS | Size | Area | Wiring |
+|---|---|---|---|---|
+| ring | 135, and 22 tied-off dummies | 109.5 x 23.8 um | 2607 um2 | ring nodes 9.1 to 10.8 fF, phases 12.9 to 14.6 fF |
+| coarse_counter | 142 | 64.6 x 22.5 um | 1459 um2 | g0 to g3 19.2 to 24.8 fF, ckb0 and ckb5 18.3 and 18.1 fF |
+| latch_bank | 206 | 54.0 x 45.1 um | 2434 um2 | branches 13.10 to 13.24 fF, root 9.67 fF, inputs 17.5 to 17.7 fF |
 
 signoff/core.toml judges the drawn blocks: DRC in the kit's KLayout deck, LVS by Magic and netgen against
 cells/, and the ring alone on its extracted netlist at 8.14 uA, the V-to-I's output midway between the
 references. A planted fault lands ph3 and ph4 on each other's sampler and must fail LVS of the latch bank.
-doc/core_layout.png is the plot of the three blocks (`make core-plot`, scripts/core_plot.py, from the GDS).
+Each block has a sizing bench that holds its schematic with the extracted wiring as estimates (`make
+sizing`). doc/core_layout.png is the plot of the three blocks (`make core-plot`, scripts/core_plot.py, from
+the GDS).
 
 ## 6 Layout of the repository
 
