@@ -18,12 +18,12 @@ vramp        ramp_src   0        pwl(0 0 1u {vdd})
 rramp        ramp_src   vdd_r    10
 xbias_r      vdd_r      0        vdd_r  pbias_r nbias_r bias
 
-* next stages: the pair in its reset state, the V-to-I on the pair, the
-* stopped ring's input
+* next stages: the pair in its reset state and the V-to-I on the pair, its
+* output into a copy of the ring's input diode
 rsel0_r      vdd_r      sel0_r   1k
 xpair_r      vdd_r      0        pbias_r nbias_r sel0_r 0 0 0 0 0 0 0 0 0 0 sense_a_r sense_b_r pair
 xvtoi_r      vdd_r      0        vdd_r  pbias_r nbias_r sense_a_r sense_b_r ictl_r vtoi
-xring_r      vdd_r      0        vdd_r  0 ictl_r ph0_r ph1_r ph2_r ph3_r ph4_r ph5_r ph6_r ph7_r ph8_r ph9_r ring
+xictl_r      ictl_r     ictl_r   vdd_r  vdd_r  sg13_lv_pmos w=4u l=1.2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * sense copies
 xsense_p_r   p_drain_r  pbias_r  vdd_r  vdd_r  sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -32,21 +32,24 @@ xsense_n_r   n_drain_r  nbias_r  0      0      sg13_lv_nmos w=1u l=2u ng=1 ad=0.
 vsense_n_r   vdd_r      n_drain_r 0
 
 * ======================================================================
-* Run 2: settled supply, en rises at 1 us
+* Run 2: supply settled by 0.5 us with en low, en rises at 1 us
 * ======================================================================
 
-vsupply      supply_src 0        {vdd}
+* Both runs start from 0 V, so the operating point is the trivial one. The
+* power-down operating point with the pair and the V-to-I as loads failed
+* to converge with a faulty start-up at ss_cold and -40 C.
+vsupply      supply_src 0        pwl(0 0 0.5u {vdd})
 rsupply      supply_src vdd_e    10
 ven          en_src     0        pwl(0 0 1u 0 1.0001u {vdd})
 ren          en_src     en_e     1k
 xbias_e      vdd_e      0        en_e   pbias_e nbias_e bias
 
-* next stages: the pair in its reset state, the V-to-I on the pair, the
-* stopped ring's input
-rsel0_e      en_e       sel0_e   1k
+* next stages: the pair in its reset state and the V-to-I on the pair, its
+* output into a copy of the ring's input diode
+rsel0_e      vdd_e      sel0_e   1k
 xpair_e      vdd_e      0        pbias_e nbias_e sel0_e 0 0 0 0 0 0 0 0 0 0 sense_a_e sense_b_e pair
 xvtoi_e      vdd_e      0        en_e  pbias_e nbias_e sense_a_e sense_b_e ictl_e vtoi
-xring_e      vdd_e      0        en_e  0 ictl_e ph0_e ph1_e ph2_e ph3_e ph4_e ph5_e ph6_e ph7_e ph8_e ph9_e ring
+xictl_e      ictl_e     ictl_e   vdd_e  vdd_e  sg13_lv_pmos w=4u l=1.2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * sense copies
 xsense_p_e   p_drain_e  pbias_e  vdd_e  vdd_e  sg13_lv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

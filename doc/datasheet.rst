@@ -147,14 +147,15 @@ as the README gives them with the runs that made them.
 5 Layout
 ========
 
-The ring, coarse counter and latch bank are drawn from the kit's devices and pass DRC and LVS (README,
-section 5). The other blocks are not drawn yet. The figure shows the three blocks, ring at the top, with
-PMOS rows above each metal2 channel and NMOS rows below it, and the ring's metal5 wiring over its cells.
+The ring, coarse counter and latch bank are drawn by hand from the kit's devices and pass DRC and LVS
+(README, section 5). The other blocks are not drawn yet. The figure shows the three blocks: the ring at the
+top with its link bands above and below the stage row, the counter's two rows, and the latch bank's three rows
+of samplers under their shielded input lanes.
 
 .. image:: core_layout.png
    :width: 100%
 
-The table below gives the size of each drawn block, as ``make core`` draws it.
+The table below gives the size and ports of each drawn block, as ``make core`` draws it.
 
 .. list-table::
    :header-rows: 1
@@ -164,15 +165,14 @@ The table below gives the size of each drawn block, as ``make core`` draws it.
      - Size
      - Ports
    * - ring
-     - 129.8 x 20.8 um
-     - vdd, vss, en, ring_on, ictl on the left; ph0 to ph9 on the right, metal5
+     - 109.5 x 23.8 um
+     - vdd, vss, en, ring_on, ictl on the left; ph0 to ph9 on the right, metal4
    * - coarse_counter
-     - 108.1 x 17.9 um
-     - vdd, vss, ph0, ph5 on the left; g0 to g3, c0 to c3 on the right, metal2
+     - 64.6 x 22.5 um
+     - vdd, vss (metal1), ph0, ph5 (metal2) on the left; g0 to g3, c0 to c3 on the right, metal2
    * - latch_bank
-     - 168.6 x 23.6 um
-     - vdd, vss, clk, ph0 to ph9, g0 to g3, c0 to c3 on the left; q0 to q17 on the right, metal2
+     - 54.0 x 45.1 um
+     - vdd, vss (metal2), clk, ph0 to ph9, g0 to g3, c0 to c3 (metal3) on the left; q0 to q17 on the right,
+       metal3
 
-The drawn ring runs at 21.1 MHz at tt on 8.14 uA against 96.8 MHz for its schematic (signoff/core.toml, in
-the CI run of the README), because each ring node carries about 20 fF of wiring. The characteristics above
-therefore remain those of the schematics.
+Every transistor row of section 4 simulates the three blocks extracted, with their wiring.

@@ -341,6 +341,16 @@ Other failures were met on the way.
      - xm6 and xm7 16/1 um (weak inversion), xm4 and xm5 0.6/1.2 um, xmb8 0.5/2.1 um and xmb11 3/3 um:
        xm4 and xm5 16.5 to 28.1 mV, xm1c 41 mV at ff_hot. vcp cannot go lower, because the top OTA's
        output cascode keeps only 25 mV at ff_hot. xm4 at 1.2/2.4 um took the phase margin to 51.3 deg.
+       The smaller xm4 and xm5 widen the mode change's spread at ss_cold from 0.099 to 0.130 C (1 sigma,
+       20 samples), and the phase margin falls from 59.0 to 57.2 deg.
+   * - With the bias loaded by the pair, the V-to-I and the extracted ring, the planted start-up fault's
+       run at ss_cold and -40 C stopped with 'timestep too small' instead of reading a failed start; with a
+       diode in place of the ring the clean run at tt and -40 C stopped the same way.
+     - The operating point of the powered-down run (en low on a settled supply, every select low) held
+       floating pair nodes and a V-to-I with its bias off.
+     - The pair in its reset state with unit 0 selected, and both runs starting from 0 V with the second
+       run's supply settled by 0.5 us, before en rises at 1 us: 0.97 to 1.10 us clean, 1000 us with the
+       fault at ss_cold and -40 C.
    * - With the ring's input as the V-to-I's load the cascode margin read 49.95 mV at ff_hot.
      - The sink cascode's bias diode set the sink drain 8 mV high.
      - Bias diode xmb2 2.1/8 um: 57.9 mV.

@@ -39,9 +39,10 @@ rule.
      - high
      - About 2 pF of cmim on the bottom node, bottom loop near 1 MHz, top loop near 10 MHz.
      - Stability bench (row phase_margin), each loop broken with the other closed, plus a common-mode
-       step: phase margin 59.0 to 63.0 degrees at every corner and temperature (CI run, 2026-12-21) and 59.1 to
-       62.7 degrees at four crossed corners (``make crossed``), with the top loop lowered to 5 to 9 MHz
-       and 3.4 pF on the bottom node since the OTA's tail was cascoded
+       step: phase margin 57.2 to 61.9 degrees at every corner and temperature with the ring's input as
+       the load (CI run, 2026-12-22); 59.1 to 62.7 degrees at four crossed corners before the OTA's fold
+       was re-biased (``make crossed``, 2026-12-21), with the top loop lowered to 5 to 9 MHz and 3.4 pF on
+       the bottom node since the OTA's tail was cascoded
    * - R3
      - tt, ΔVbe count: two free-running coarse counters with an arbitrary offset add or drop 10 to 160 steps.
      - high
@@ -154,8 +155,11 @@ findings with the same columns. No limit was eased.
      - Source and sink of 1.2 um channels at 0.44 times the control current, so the triode loss nearly
        cancels across the span; dump paths that hold the stage's rails were tried and fail (design notes,
        section 1.5).
-     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner: ring alone 0.12, 0.20 and 1.41 C, row 0.08 and 0.12 C at tt and ss_cold but 1.14 C at ff_hot, missed
-       after three attempts and pending (``signoff sim`` of ring_check and linearity, 2026-12-21)
+     - Ring alone at five points (benches/ring_check.sp) and the ring_linearity row at every corner. On the
+       schematic ring: ring alone 0.12, 0.20 and 1.41 C, row 0.08 and 0.12 C at tt and ss_cold but 1.14 C at
+       ff_hot (2026-12-21). On the drawn ring, at 1.18 times the control current: ring alone 0.18, 2.34 and
+       1.07 C, row 0.20, 1.66 and 0.26 C at tt, ss_cold and ff_hot, missed at ss_cold after four attempts
+       and pending (CI run, 2026-12-22)
    * - S3
      - Supply bench at tt: the ring's starting condition held node b1 at the corner's 1.2 V while the
        bench's supply started at 1.08 V, so the whole macro had no operating point.
@@ -175,13 +179,13 @@ findings with the same columns. No limit was eased.
        every corner. ref_cm moved from 0.60 to 0.50 V. The mismatch part of the change needed the OTA's
        tail cascoded from its own gate bias and larger PMOS cascodes (design notes, section 1.8).
      - V-to-I bench (benches/vtoi.sp), rows vtoi_cascode_margin, vtoi_mode_change and
-       vtoi_mode_change_mismatch: cascode margin 51.9 mV at 0.40 V at ff_hot (-154 mV before); mode change
-       -0.043, -0.042 and +0.104 C at tt, ss_cold and ff_hot (+0.50 C at ff_hot before); with five samples a
-       corner -0.143 to +0.162 C against 0.5 C (``signoff sim`` of the vtoi bench, 2026-12-21). On 20
-       samples a corner the change spreads by 0.049, 0.099 and 0.042 C (1 sigma, worst -0.259 C), so its
-       random part is 0.30 C at 3 sigma at ss_cold against the budget's 0.2 C (``signoff sim`` of the vtoi
-       bench with ``--samples 20``; two of the 60 runs then left their last operating point, at 0.40 V,
-       and stand in signoff/pending)
+       vtoi_mode_change_mismatch, the V-to-I loaded with the ring's input: cascode margin 57.9 mV at
+       0.40 V at ff_hot (-154 mV before the fix); mode change +0.007, +0.014 and -0.025 C at tt, ss_cold and
+       ff_hot (+0.50 C at ff_hot before); five samples -0.065 to +0.068 C against 0.5 C (CI run,
+       2026-12-22). On 20 samples a corner the change spreads by 0.055, 0.130 and 0.041 C (1 sigma, worst
+       +0.234 C), so its random part is 0.39 C at 3 sigma at ss_cold against the budget's 0.2 C; all 60
+       runs converge now that the bench walks its inputs by DC sweeps (``signoff sim`` of the vtoi bench
+       with ``--samples 20``, 2026-12-22)
    * - S5
      - Unchopped mirror ratio 0.78% (1 sigma) at tt and 1.06% at ss_cold against 0.6% for pair and mirror,
        11 mV of saturation margin at ss_cold, the reference cascode in triode at ff_hot.
@@ -299,8 +303,13 @@ the findings with the same columns. No limit was eased.
        at tt on 8.14 uA), with 18.7 to 23.3 fF of wiring a node; N2 - N1 would fall near 230, below the
        solver's floor.
      - high
-     - RING_FIX
-     - RING_RESULT
+     - A wire estimate on every ring node from the drawn cell's extraction (benches/ring_sizing.sp); the
+       ring drawn by hand as a row of stage cells; the stage current raised to 1.18 times the control
+       current (0.44 before), because the drawn cell carries 9.1 to 10.8 fF a node rather than the 3 fF
+       planned.
+     - ring_mid_frequency on the extracted ring: 95.5, 100.3 and 112.9 MHz at ss_cold, tt and ff_hot; the
+       conversion rows on the extracted core: +0.06, +0.50 and -0.06 C at tt, ss_cold and ff_hot, N2 - N1 = 1084, 970 and 1189 (CI run, 2026-12-22). The ring's wiring
+       (9.1 to 10.8 fF a node) and its supply current stand in signoff/pending
    * - T2
      - The layout script was a general placer and channel router: it parsed any netlist and assigned tracks
        by the left-edge rule, and drew an unrelated 22-MOS netlist that passed DRC and LVS.
@@ -309,21 +318,28 @@ the findings with the same columns. No limit was eased.
        coordinates and every wire as written, and each block is a row or array of those cells by abutment.
        The script reads no netlist.
      - Reading the script; DRC and LVS of ring, coarse_counter and latch_bank in signoff/core.toml:
-       LAYOUT_RESULT
+       no violation, and 135, 142 and 206 devices match (CI run, 2026-12-22)
    * - T3
      - The extracted counter and latch bank missed the detector row at ss_cold (-11 and +6 steps, -42 with
        both), with 55 to 104 fF on their clocks and outputs against 5 fF estimates; wider latch clock
        drivers still read -7 steps, and each sampler's node x coupled 2.1 fF of 11.2 fF to its own phase.
      - high
-     - CORE_FIX
-     - DETECTOR_RESULT
+     - Counter: a buffer after each phase's fixed first gate drives ckb, and wider flip-flop stages drive
+       the drawn outputs. Latch bank: three rows of six, each branch driver at its row's centre (13.10 to
+       13.24 fF a branch, 9.67 fF at the root), node x kept on metal1 inside its sampler (0.04 fF to its
+       own phase against 2.08 fF).
+     - Row detector_count on the extracted ring, counter and latch bank: -1 to +1 steps at all 33 samples
+       in all 15 runs, five mismatch samples at each corner (CI run, 2026-12-22). The counter's settling
+       at ss_cold (0.555 ns against one step) and the sampler's polarity skew (228 ps against 125 ps at
+       ss_cold) stand in signoff/pending
    * - T4
      - The V-to-I and ring bend grows with supply where no row looked: +0.56 C at tt and +0.84 C at ff on
        1.32 V at the 27 C input, within 0.03 C on 1.08 V; +1.15 C at ff_hot at 55 mV.
      - medium
      - The bend recorded at both supply ends for each process by an own row (T10); the model carries the
        ring's curve at three supplies and three temperatures.
-     - Row ring_supply_bend (benches/ring_supply.sp) at every corner: BEND_RESULT. The model rows are
+     - Row ring_supply_bend (benches/ring_supply.sp) at every corner: -1.23 C at tt, -2.94 C at ss, -0.15 C at ff, missed at tt and ss and pending: the drawn ring
+       bends +1.30 and +2.67 C on 1.08 V (CI run, 2026-12-22). The model rows are
        not yet run
    * - T5
      - The conversion rows cannot show the mid-span error: ss_cold puts ΔVbe at about 7% of the span and
@@ -356,11 +372,12 @@ the findings with the same columns. No limit was eased.
        1.32 V against 971 on 1.08 V, and the conversion rows checked ss_cold on 1.08 V only.
      - medium
      - The ring sized for 880 at ss, -40 C on both supplies with margin for the wire estimate.
-     - Row ring_span on the extracted ring at ss, -40 C, 1.08 and 1.32 V: SPAN_RESULT
+     - Row ring_span on the extracted ring at ss, -40 C, 1.08 and 1.32 V: 898 steps on 1.32 V and 970 on 1.08 V (CI run, 2026-12-22)
    * - T10
      - supply_change is mostly the ring's supply bend, which no CI row saw while the supply bench runs
        outside the CI (+0.58 C at tt and +0.87 C at ff on the ring of that landing).
      - medium
      - An own row of the bend on 1.32 V less that on 1.08 V at the 27 C input, within 0.8 C at each
        process; make supply on the final netlist.
-     - Row ring_supply_bend: BEND_RESULT
+     - Row ring_supply_bend: -1.23 C at tt, -2.94 C at ss, -0.15 C at ff, missed at tt and ss and pending: the drawn ring
+       bends +1.30 and +2.67 C on 1.08 V (CI run, 2026-12-22)
