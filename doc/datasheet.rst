@@ -106,8 +106,9 @@ start must be high for at least one full cycle of clk_ref and low again at the r
 4 Characteristics
 =================
 
-The limits below are those of the specification. The figures are the latest runs on the schematic netlists,
-as the README gives them with the runs that made them.
+The limits below are those of the specification. The figures are the latest runs, with the ring, coarse
+counter and latch bank extracted from their layout and the other blocks as schematics, as the README gives
+them with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -121,28 +122,28 @@ as the README gives them with the runs that made them.
      - not yet available (the model is not built)
    * - Error of one conversion at tt, ss_cold (-40 C, 1.08 V) and ff_hot (125 C, 1.32 V), transistors
      - ±4.5 C
-     - 0.00, 0.00 and -0.31 C
+     - +0.06, +0.50 and -0.06 C
    * - Code change from 1.08 to 1.32 V at 27 C
      - ±1.0 C
-     - +0.75 C at tt, +0.19 C at ss and +0.88 C at ff, on an earlier netlist (README, section 1)
+     - +0.75 C at tt, +0.19 C at ss and +0.88 C at ff, on an earlier netlist; the drawn ring alone now moves -1.23 C at tt and -2.94 C at ss (README, section 1)
    * - Supply current while converting, tt
      - 200 uA
-     - 73.6 uA (50.1 uA at ss_cold, 137.5 uA at ff_hot)
+     - 132.3 uA (92.9 uA at ss_cold, 254.2 uA at ff_hot)
    * - Detector count against the ring's own steps, every sample of a window, with mismatch
      - ±1 step
-     - -1 to +1 step, 48 to 202 MHz, and at four crossed corners up to 215 MHz
+     - -1 to +1 step at every corner with mismatch
    * - Bias start-up after a supply ramp
      - 10 us
-     - 0.98 to 1.16 us
+     - 0.97 to 1.10 us
    * - Bias start-up after en on a settled supply
      - 10 us
-     - 0.33 to 0.43 us
+     - 0.27 to 0.38 us
    * - Phase margin of the V-to-I loops
      - 55 deg
-     - 59.0 to 63.0 deg
+     - 57.2 to 61.9 deg
    * - Linearity of V-to-I and ring between the references
      - 0.5 C
-     - 0.08 C at tt, 0.12 C at ss_cold, 1.14 C at ff_hot, missed
+     - 0.20 C at tt, 1.66 C at ss_cold, 0.26 C at ff_hot, missed
 
 5 Layout
 ========
