@@ -289,28 +289,26 @@ proc ring_to_vss {x} {
     ring_strip $x $::ring_y(vss) [expr {$::ring_y(n_top) - 0.07}]
 }
 
-# A dummy device with gate, drain and source on its rail. The gate contact
-# joins the right contact column beside the diffusion.
-proc ring_dummy_pmos {x width length} {
+# A dummy column, a PMOS over an NMOS, with gate, drain and source of each
+# on its own rail. Each gate contact joins the right contact column beside
+# the diffusion.
+proc ring_dummy_column {x pmos nmos length} {
     global ring_y
-    ring_pmos $x $width $length
     set left  [ring_contact_x $x -1 $length]
     set right [ring_contact_x $x 1 $length]
+    set gate_left [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}]
+
+    ring_pmos $x $pmos $length
     lassign [ring_p_gate] y1 y2
     ring_to_vdd $left
     ring_strip $right $y1 $ring_y(vdd)
-    rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
-}
+    rect metal1 $gate_left $y1 $right $y2
 
-proc ring_dummy_nmos {x width length} {
-    global ring_y
-    ring_nmos $x $width $length
-    set left  [ring_contact_x $x -1 $length]
-    set right [ring_contact_x $x 1 $length]
+    ring_nmos $x $nmos $length
     lassign [ring_n_gate] y1 y2
     ring_to_vss $left
     ring_strip $right $ring_y(vss) $y2
-    rect metal1 [expr {$x - ($length > 0.5 ? 0.58 : 0.13)}] $y1 $right $y2
+    rect metal1 $gate_left $y1 $right $y2
 }
 
 # Bias and control lines through a cell, on metal2 in the channel
@@ -573,8 +571,7 @@ proc ring_dummy_buffers {} {
     ring_lines 0 $width
     foreach {column pmos nmos} {c7 0.3 0.15 c8 1.0 0.5 c9 0.3 0.15 c10 1.0 0.5} {
         set x [expr {$ring_x($column) - $offset}]
-        ring_dummy_pmos $x $pmos 0.13
-        ring_dummy_nmos $x $nmos 0.13
+        ring_dummy_column $x $pmos $nmos 0.13
     }
     finish ring_dummy_buffers
 }
@@ -588,8 +585,7 @@ proc ring_dummy_stage {} {
     foreach {column pmos nmos length} [list c0 0.6 0.3 0.13  c1 $ring_source $ring_sink 1.2  c2 1.2 0.6 0.13 \
                                            c3 0.3 0.15 0.13  c4 0.3 0.15 0.13  c5 1.2 0.6 0.13 \
                                            c6 0.3 0.3 0.13] {
-        ring_dummy_pmos $ring_x($column) $pmos $length
-        ring_dummy_nmos $ring_x($column) $nmos $length
+        ring_dummy_column $ring_x($column) $pmos $nmos $length
     }
     finish ring_dummy_stage
 }
