@@ -125,7 +125,7 @@ them with the runs that made them.
      - +0.06, +0.50 and -0.06 C
    * - Code change from 1.08 to 1.32 V at 27 C
      - ±1.0 C
-     - +0.75 C at tt, +0.19 C at ss and +0.88 C at ff, on an earlier netlist; the drawn ring alone now moves -1.23 C at tt and -2.94 C at ss (README, section 1)
+     - missed at tt and ss: the drawn ring alone moves -1.23 C at tt, -2.94 C at ss and -0.15 C at ff (README, section 1)
    * - Supply current while converting, tt
      - 200 uA
      - 132.3 uA (92.9 uA at ss_cold, 254.2 uA at ff_hot)

@@ -166,6 +166,14 @@ and the fix that was taken. They are grouped by block.
    * - ring_on fell on the clock edge of a window's last sample.
      - The stop then raced the latch bank's clock tree on that sample.
      - ring_on falls one edge later, at the cost of one cycle of running ring a window.
+   * - The README, datasheet and pending list gave supply_change passing figures from ``make supply``
+       on a netlist before the core was drawn, pending only for CPU time, while the drawn ring alone
+       moved -1.23 C at tt and -2.94 C at ss (ring_supply_bend, CI run, 2026-12-22).
+     - The supply bench runs outside the CI and was not rerun after the ring was drawn and its stage
+       current raised to 1.18 times the control current for its wiring. The drawn ring bends on 1.08 V,
+       and the two-point calibration does not remove a bend.
+     - The documents give the row as missed at tt and ss from ring_supply_bend, which runs in the CI. The
+       supply bench is rerun once the ring's bend on 1.08 V is repaired.
 
 1.5 Ring
 --------

@@ -169,7 +169,7 @@ findings with the same columns. No limit was eased.
      - Supply bench (``make supply``), each supply its own conversion from its own operating point: both
        conversions ran to the end at every process corner, +0.75, +0.19 and +0.88 C from 1.08 to 1.32 V at
        tt, ss and ff (``make supply``, 2026-12-21, on the netlist before the V-to-I and OTA repairs of S4);
-       the row stays pending because the bench leaves the CI
+       the row is missed at tt and ss on the present netlist and stays pending
    * - S4
      - ff_hot: the 8x node sits at 0.430 V, where the sink cascode of the V-to-I keeps 31 mV against 168 mV;
        the same 74.2 mV reads 0.52 C apart in the two modes.
@@ -352,7 +352,7 @@ the findings with the same columns. No limit was eased.
      - supply_change had about 0.1 C of margin at ff on an old netlist (estimated +0.9 C against 1.0 C).
      - medium
      - The supply record is rerun on the final netlist; a held ring supply is the lever if it misses.
-     - Not yet run on the present netlist (``make supply``); stands in signoff/pending
+     - Missed at tt and ss on the present netlist; pending
    * - T7
      - A model run with the ring at several supplies and temperatures, each point restarted, costs 2.5 to
        5 CPU-minutes, which with 60 runs takes the CI to 114 to 153 minutes.

@@ -41,7 +41,7 @@ on 2026-12-22; the other runs were made by the named command on the same day.
 | conversion_typical | ±4.5 C at tt | +0.06 C (code 433 at 27 C), N2 - N1 = 1084 | core extracted | CI run |
 | conversion | ±4.5 C at each corner | +0.06 C at tt, +0.50 C at ss_cold (-40 C, 1.08 V), -0.06 C at ff_hot (125 C, 1.32 V); N2 - N1 = 1084, 970 and 1189 | core extracted | CI run |
 | supply_current | 200 uA at tt | 132.3 uA from start to done (92.9 uA at ss_cold, 254.2 uA at ff_hot), against 73.6 uA before the ring's stage current rose 2.7 times for its wiring | core extracted | CI run |
-| supply_change | ±1.0 C at 27 C | +0.75 C at tt, +0.19 C at ss, +0.88 C at ff on the netlist before the V-to-I's cascode bias, the OTA's cascoded tail, the strong-inversion mirror, ref_cm at 0.50 V and the drawn core; not rerun since. The ring's part of it now reads -1.23 C at tt and -2.94 C at ss (ring_supply_bend below). Pending: the bench leaves the CI (section 4) | schematic | `make supply`, an earlier day |
+| supply_change | ±1.0 C at 27 C | Missed at tt and ss on the present netlist, where the drawn ring alone moves -1.23 C at tt, -2.94 C at ss and -0.15 C at ff (ring_supply_bend below) | core extracted | CI run (ring_supply_bend) |
 | detector_count | ±1 step | -1 to +1 steps at all 33 samples of each window, 15 runs (5 mismatch samples at each corner), the ring swept over the bench's 3 to 16 uA | core extracted | CI run |
 | ring_linearity | 0.5 C | 0.20 C at tt, 1.66 C at ss_cold, 0.26 C at ff_hot, missed at ss_cold after four attempts (doc/design_notes.rst, sections 1.5 and 1.9) | core extracted | CI run |
 | startup_time | 10 us | 0.97 to 1.10 us, 9 points, the bias loaded with the pair and the V-to-I | schematic | `signoff sim signoff/loctherm.toml startup --corner tt,ss_cold,ff_hot`, after the CI run |
@@ -153,19 +153,19 @@ its deck to the end of its log in the CI run, where eight runs share the eight c
 | vtoi, pair_mirror | DC sweeps and operating points | about 10 CPU-seconds a run |
 | ring_mid (ring alone, signoff/core.toml) | 1 us | 46 to 51 CPU-seconds |
 
-A conversion costs about 60 CPU-minutes at tt, above the 45 at which the supply bench's two
-conversions a corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded
-make target (`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands
-in signoff/pending with that reason. Each bench's minutes are about 1.5 times its CPU time. The CI run (.ci/run
-on a clean clone with an empty HOME, nothing else on the machine, 2026-12-22) took 69 minutes on 8 cores; the
-conversions set its length. It ended with SIGNOFF PASS for signoff/core.toml and 48 tests passed, but with
-SIGNOFF FAIL for signoff/loctherm.toml: every failed row stood on the pending list, and the planted start-up
-fault was not caught, because with the extracted ring as the V-to-I's load in the start-up bench the faulty
-bias's run at ss_cold and -40 C stopped with 'timestep too small' instead of reporting a start-up that never
-came. The start-up bench now loads the V-to-I with a copy of the ring's input diode and starts both of its runs
-from 0 V. On a copy with the fault's patch the same bench then read 1000 us at ss_cold and -40 C (caught),
-and without it 0.97 to 1.10 us at all nine points (`signoff sim signoff/loctherm.toml startup --corner
-tt,ss_cold,ff_hot` on each). The whole CI was not run again after that change.
+A conversion costs about 60 CPU-minutes at tt, above the 45 at which the supply bench's two conversions a
+corner would fit in the CI beside the conversion rows. The supply bench is therefore a recorded make target
+(`make supply`, from benches/records.toml, which stretches every time-out) and supply_change stands in
+signoff/pending, missed at tt and ss. Each bench's minutes are about 1.5 times its CPU time. The CI run
+(.ci/run on a clean clone with an empty HOME, nothing else on the machine, 2026-12-22) took 69 minutes on 8
+cores; the conversions set its length. It ended with SIGNOFF PASS for signoff/core.toml and 48 tests passed,
+but with SIGNOFF FAIL for signoff/loctherm.toml: every failed row stood on the pending list, and the planted
+start-up fault was not caught, because with the extracted ring as the V-to-I's load in the start-up bench the
+faulty bias's run at ss_cold and -40 C stopped with 'timestep too small' instead of reporting a start-up that
+never came. The start-up bench now loads the V-to-I with a copy of the ring's input diode and starts both of
+its runs from 0 V. On a copy with the fault's patch the same bench then read 1000 us at ss_cold and -40 C
+(caught), and without it 0.97 to 1.10 us at all nine points (`signoff sim signoff/loctherm.toml startup
+--corner tt,ss_cold,ff_hot` on each). The whole CI was not run again after that change.
 
 ## 5 Drawn core
 
